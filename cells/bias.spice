@@ -1,0 +1,27 @@
+.subckt bias IBIAS VBP VBN VCMI VDDA VSS
+
+* input diode and mirror into the pmos reference
+xinput IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpdiode VBP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one pmos bias unit, 20 ua
+
+* nmos reference, fed from vbp so the ota loads track the tail
+xpmirror VBN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xndiode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one nmos bias unit, also the cmfb reference
+
+* summing-node level, a divider of vdda
+xupper VDDA VCMI VSS sky130_fd_pr__res_high_po w=1 l=100  $ about 33 kohm
+xlower VCMI VSS VSS sky130_fd_pr__res_high_po w=1 l=37  $ about 12.3 kohm
+
+* decoupling
+xdecvcmi VCMI VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pf, the summing nodes draw charge from vcmi every cycle
+xdecvbp VBP VDDA sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pf, vbp follows vdda
+xdecvbn VBN VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4  $ 1 pf
+
+* estimated wire loads, mim bottom plates included
+* the vcmi and vbn capacitors have their bottom plates on vss, so only vbp's adds a load (to vdda)
+cwvbp VBP VSS 10f
+cwvbn VBN VSS 10f
+cwvcmi VCMI VSS 5f
+cwvdda VDDA VSS 29f
+.ends

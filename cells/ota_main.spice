@@ -1,0 +1,71 @@
+.subckt ota_main INP INN OUTP OUTN VCM VBP VBN PH1 PH1B PH2 PH2B SH SHB VDDA VSS
+
+* input stage
+xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ 300 ua, 15 bias units
+xinp xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ well on the source keeps the drain headroom at ff_hot
+xinn xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+
+* input stage loads, fixed part
+xloadp xp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ 95 ua, set so that cmfb sits at vbn at tt
+xloadn xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+
+* input stage loads, common-mode controlled part
+xtrimp xp ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 50 ua, l = 1 keeps the control pole fast
+xtrimn xn ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* common-mode control: cmfb steals current from the diode, which inverts the loop once more
+xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 40 ua
+xctrldiode ctrl ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 ua
+xsteal ctrl cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one bias unit, 20 ua at cmfb = vbn
+
+* output stage
+xdrivep OUTP xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58  $ lvt, low gate level for the pair's drain
+xdriven OUTN xn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xsourcep OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58  $ 250 ua
+xsourcen OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
+
+* miller compensation
+xzerop xp millerp VSS sky130_fd_pr__res_high_po w=2 l=2  $ nulling resistor, about 520 ohm
+xzeron xn millern VSS sky130_fd_pr__res_high_po w=2 l=2
+xmillerp millerp OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pf
+xmillern millern OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* cmfb sensing capacitors
+xsensep cmfb OUTP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07  $ 100 ff
+xsensen cmfb OUTN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* cmfb switched capacitors, across the sensing capacitors on ph1 and charged to vcm - vbn on ph2
+xswitchedp topp botp sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 ff, a third of the error per cycle
+xswitchedn topn botn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xs1bpn botp PH1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1bpp botp PH1B OUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1bnn botn PH1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1bnp botn PH1B OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1tpn topp PH1 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1tpp topp PH1B cmfb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1tnn topn PH1 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs1tnp topn PH1B cmfb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bpn botp PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2bpp botp PH2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2bnn botn PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2bnp botn PH2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2tpn topp PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2tpp topp PH2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2tnn topn PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2tnp topn PH2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output short while the stage samples
+xshortn OUTP SH OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshortp OUTP SHB OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* estimated wire loads, mim bottom plates included
+cwxp xp VSS 5f
+cwxn xn VSS 5f
+cwtail tail VSS 5f
+cwctrl ctrl VSS 3f
+cwcmfb cmfb VSS 3f
+cwoutp OUTP VSS 40f
+cwoutn OUTN VSS 40f
+cwbotp botp VSS 3f
+cwbotn botn VSS 3f
+.ends

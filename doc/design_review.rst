@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading the requirements and the plan and working concrete cases through it by hand. Nothing was simulated in either review. The table keeps each failing case, its severity, the fix taken into the design and the bench or run that covers it. Where that bench is not built yet the entry says so, and the item stands in the pending list of the sign-off configuration.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The flash reads stage 6, which amplifies on p1, so its digits are valid only while CLK is low. Taken on a falling edge they are always the reset word, and SNDR falls to about 42.5 dB.
+     - serious
+     - The flash is timed as a seventh, odd stage and is taken on the rising edge at t0 + 350 ns. Every digit is taken at the CLK edge inside its own hold window.
+     - The correction logic's smoke deck drives each digit only inside its window. adc_sine prints digits_toggling, which counts D[14:12] among the 15 digits.
+   * - R2
+     - The switched-capacitor CMFB has no DC operating point and a short run leaves a common-mode error of 0.1 to 0.2 V at the first recorded sample.
+     - serious
+     - The record starts only after every OTA output common mode is within 5 mV of VCM. Each deck states how its loops start.
+     - adc_sine prints cm_error_mv at the first recorded sample. The run with the record moved 20 samples later is not recorded yet.
+   * - R3
+     - Without an output reset the amplify step reaches 1.0 V differential and needs 6.2 time constants, and a settling bench that repeats one input hides it.
+     - serious
+     - The OTA outputs are shorted while the stage samples (Cho and Gray, A 10-bit, 20-MS/s, 35-mW Pipeline A/D Converter, section II.A). residue_settle uses alternating inputs, inputs beside the decision levels and full-scale inputs against a slow reference run.
+     - residue_settle prints error_mv and static_error_mv.
+   * - R4
+     - Ideal quantization of the 64-sample record spans 47.9 to 51.3 dB with the sine's phase, and deterministic errors add linearly where they share a harmonic.
+     - serious
+     - The budget takes 1.27 mV for quantization. The sine's start phase is fixed where the ideal-quantizer SNDR is flat and no better than its median.
+     - The phase search in tools/adc_metrics.py and its test. The model bench, which prints the worst SNDR over start phases, is not built yet.
+   * - R5
+     - On 64 samples a 1 ns shift of the sampling instant moves SNDR by up to 2.6 dB, so a model without the instant, the offset and the sampling nonlinearity agrees with the transistors by chance.
+     - serious
+     - The model samples at the transistors' instant and carries the chain's static errors from block benches at the same corner.
+     - The model bench is not built yet.
+   * - R6
+     - An nfet_01v8_lvt reference device at REFN has 0.09 V of overdrive at ss_cold, saturates while the latch regenerates and moves the level by 8 to 18 mV.
+     - serious
+     - The triode input devices are native nfet_03v3_nvt. Every input device stays in triode while the outputs separate.
+     - comparator_levels with 30 mismatch samples at every corner, and its triode margin of the REFN device.
+   * - R7
+     - A triode-input latch reads a 1 % load imbalance as about 34 mV of offset, and decode logic on one output is a 10 % imbalance.
+     - serious
+     - Mean error under 5 mV and sigma under 10 mV at every corner. Each latch output drives one identical buffer, and the decode hangs on the buffers.
+     - comparator_levels loads the buffers with the real decode. The extracted core and the run with 0.1 fF added to one output are not done yet.
+   * - R8
+     - With VCMI at 0.5 V and an nfet_01v8 second stage the PMOS input pair sits in triode at ff_hot, and the gain row fails.
+     - serious
+     - nfet_01v8_lvt second-stage drivers and an input pair of L of at least 1 um. Every OTA device keeps 50 mV of Vds - Vdsat with the summing node moved 0.1 V either way.
+     - ota_main_loop and ota_small_loop print the input pair's and tail's saturation margins.
+   * - R9
+     - A whole-converter run with multi-finger library gates costs 6 to 11 CPU-minutes, and CI holds about 20 of them.
+     - serious
+     - Gates are written one device a transistor and the whole run is held to 4 CPU-minutes at any corner.
+     - The CPU time of adc_sine at ff_hot in the design notes.
+   * - R10
+     - The start-up figure was read on a CLK edge, and references held while the supplies start forward-bias the lvt PMOS switch wells.
+     - minor
+     - The figure is read at the end of an amplify phase, and every pin ramps with the supplies.
+     - startup.
+   * - R11
+     - At fs/4 the ripple's edges land at one fixed point of the clock cycle, and the spur changes by up to 50 dB with that point.
+     - minor
+     - adc_ripple runs at the worst ripple delay found by a recorded sweep over one clock period.
+     - The sweep is a make target. It is not recorded yet.
+   * - R12
+     - Body effect at the 0.9 V quiescent level leaves the lvt NMOS of a transmission gate almost off at ss_cold.
+     - minor
+     - The input switches are sized for a sampling time constant under 0.5 ns at 0.9 V and ss_cold.
+     - The on-resistance sweep at ss_cold is not recorded yet.
+   * - R13
+     - Settling at 60 degrees of phase margin needs beta times GBW of 31 to 33 MHz, and the real stage-1 load is about 0.7 pF a side.
+     - minor
+     - beta times GBW of at least 33 MHz into 0.75 pF.
+     - ota_main_loop loads the OTA with the next stage's capacitors and comparators.
+   * - R14
+     - p2 falls 0.3 to 1 ns after CLK rises, and odd digits reset 1.3 ns or more after it, which bounds the logic's hold margin.
+     - minor
+     - The timing table was corrected, and the flow's constraints give each digit input its real window.
+     - correction_flow is not built yet.
+   * - R15
+     - The supply power of adc_sine leaves out the correction logic, which runs in Verilator.
+     - minor
+     - Logic power comes from the flow's report and is stated apart.
+     - The datasheet, once the flow is built.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Alternating inputs of +0.24 and -0.24 V give residues of only 20 mV, so the settling bench never applies the 0.5 V step that the settling budget assumes.
+     - serious
+     - residue_settle adds inputs alternating between +0.5 and -0.5 V and reports the largest error over all inputs.
+     - residue_settle.
+   * - S2
+     - A signed common-mode error passes a start-up that sticks with both outputs near 0 V, and a maximum over two OTAs hides one stuck OTA.
+     - serious
+     - cm_error_mv is the larger magnitude of the two OTAs' errors, and the bench fails if either measurement is missing.
+     - startup.
+   * - S3
+     - An OTA output short that closes when the stage starts sampling collapses the residue while the next stage's comparators may still be deciding, which moves their effective levels outwards.
+     - serious
+     - The short closes on P1S and P2S, which rise at least 4 ns after P1 and P2 rise and fall with them.
+     - The clockgen timing run in the design notes. Levels of stage 2 and of the flash with the real preceding stage are not checked yet.
+   * - S4
+     - No bench includes an extracted netlist, so the rows that require the extracted stage-1 core would be met by schematics.
+     - serious
+     - A stage-1 core cell with a configuration of kind analog, whose extracted netlist stands in every bench that requires it.
+     - Not built yet. The rows stand in the pending list.
+   * - S5
+     - The ripple bench reads only bin 16, while ripple that modulates the gain puts products at bins 7 and 25, and an error repeating every two samples at bin 32.
+     - serious
+     - adc_ripple reports the largest spur of bins 7, 9, 16, 25 and 32.
+     - adc_ripple.
