@@ -14,6 +14,7 @@ vvddd vddd_source 0 {vddd}
 rvddd vddd_source vddd 0.5
 rvss vss 0 0.5
 vsupply vdda vdda_ota 0
+vbiassupply vdda vdda_bias 0
 
 * references
 vvcm vcm_source 0 0.9
@@ -26,7 +27,7 @@ rrefn refn_source refn 25
 * bias
 ibias vdda ibias 20u
 rbias vdda ibias 10meg
-xbias ibias vbp vbn vcmi vdda vss bias
+xbias ibias vbp vbn vcmi vdda_bias vss bias
 
 * phases held in the amplify position: ph2 high, ph1 and sh low
 vph1 ph1_source 0 0
@@ -45,8 +46,8 @@ rshb shb_source shb 50
 * amplifier
 xdut sump sumn outp outn vcm vbp vbn ph1 ph1b ph2 ph2b sh shb vdda_ota vss ota_main
 
-* loop break on each output: a series source for voltage injection and a current source for
-* current injection (Middlebrook's double injection), so the operating point is untouched
+* loop break on each output, a series source for voltage injection and a current source for current
+* injection (Middlebrook's double injection), so the operating point is untouched
 vbreakp feedp outp dc 0 ac 0.5
 vbreakn feedn outn dc 0 ac 0.5 180
 iinjectp 0 feedp dc 0 ac 0
@@ -104,11 +105,11 @@ cwnextn2 nextbotn2 vss 10f
 xupper outp outn refp refn vss vddd upper_above upper_below vddd vss comparator_quarter
 xlower outp outn refn refp vss vddd lower_above lower_below vddd vss comparator_quarter
 
-* operating point servos, bench only. The summing nodes and the cmfb node have no dc path while
-* the stage amplifies, so each gets its dc level through a large inductor that is open at every
-* frequency of interest. The cmfb servo imposes exactly the steady state of the switched capacitors,
-* cmfb = output common mode - vcm + vbn. The summing-node servo holds the differential output at
-* target and the summing-node common mode at vcmi + shift.
+* operating point servos, bench only. the summing nodes and the cmfb node have no dc path while
+* the stage amplifies, so each gets its level through an inductor that is open at 10 hz and above.
+* the cmfb servo imposes the steady state of the switched capacitors (cmfb = output common mode -
+* vcm + vbn) and is clamped to keep the solver off a latched solution. the summing-node servo holds
+* the differential output at target and the summing-node common mode at vcmi + shift.
 bservop servop 0 v = v(vcmi) + shift - 0.5 * (v(outp) - v(outn) - target)
 bservon servon 0 v = v(vcmi) + shift + 0.5 * (v(outp) - v(outn) - target)
 lservop servop sump 1e12
@@ -116,8 +117,7 @@ lservon servon sumn 1e12
 bservocm servocm 0 v = max(0.3, min(1.5, 0.5 * (v(outp) + v(outn)) - v(vcm) + v(vbn)))
 lservocm servocm xdut.cmfb 1e12
 
-* common-mode loop probe: the cmfb node is forced through a large capacitor, and a second run with
-* both outputs grounded in ac gives the node's own admittance (see the control block)
+* common-mode loop probe, see the control block
 vforce force 0 dc 0 ac 0
 cforce force xdut.cmfb 1
 cgroundp outp 0 1e-18
@@ -145,14 +145,18 @@ foreach offset -0.1 0 0.1
   set tail_margin = "$&tail_worst"
 end
 
-* quiescent point
+* quiescent point. the supply current is read here, not from a transient, because the servos pin
+* this point and nothing in the amplifier or the bias can latch
 alterparam shift = 0
 reset
 op
 let cm_offset = 0.5 * (v(outp) + v(outn)) - v(vcm)
 let idd = i(vsupply)
+let bias_idd = i(vbiassupply)
 let idd_ma = idd * 1e3
 echo "idd_ma = $&idd_ma"
+let bias_ma = bias_idd * 1e3
+echo "bias_ma = $&bias_ma"
 let cm_offset_mv = cm_offset * 1e3
 echo "cm_offset_mv = $&cm_offset_mv"
 echo "vcmi_v = $&v(vcmi)"
@@ -211,9 +215,9 @@ echo "ugf_mhz = $&ugf_mhz"
 let beta_gbw_mhz = f_ten * 10 / 1e6
 echo "beta_gbw_mhz = $&beta_gbw_mhz"
 
-* common-mode loop: force the cmfb node, then repeat with the outputs grounded in ac. The node is
-* driven only through capacitors, so the second run gives its own admittance, the returned
-* voltage is v - i1 / y, and the loop gain is i1 / i2 - 1
+* common-mode loop, broken at the cmfb node. the node is forced, then forced again with both
+* outputs grounded in ac. it is driven only through capacitors, so the second run gives its own
+* admittance y, the returned voltage is v - i1 / y, and the loop gain is i1 / i2 - 1
 alter @iinjectp[acmag] = 0
 alter @iinjectn[acmag] = 0
 alter @vforce[acmag] = 1

@@ -1,28 +1,28 @@
 .subckt ota_main INP INN OUTP OUTN VCM VBP VBN PH1 PH1B PH2 PH2B SH SHB VDDA VSS
 
 * input stage
-xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58  $ 300 ua, 15 bias units
-xinp xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ well on the source keeps the drain headroom at ff_hot
-xinn xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=300 l=2 ad=87 as=87 pd=600.58 ps=600.58  $ 300 ua, 15 pmos bias units
+xinp xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58  $ well on the source keeps the drain headroom at ff_hot
+xinn xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * input stage loads, fixed part
-xloadp xp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ 95 ua, set so that cmfb sits at vbn at tt
-xloadn xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=2 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xloadp xp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=2 ad=5.51 as=5.51 pd=38.58 ps=38.58  $ 100 ua, set so that cmfb sits at vbn at tt
+xloadn xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=2 ad=5.51 as=5.51 pd=38.58 ps=38.58
 
 * input stage loads, common-mode controlled part
 xtrimp xp ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 50 ua, l = 1 keeps the control pole fast
 xtrimn xn ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * common-mode control: cmfb steals current from the diode, which inverts the loop once more
-xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 40 ua
-xctrldiode ctrl ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 ua
-xsteal ctrl cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one bias unit, 20 ua at cmfb = vbn
+xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 60 ua, 3 pmos bias units
+xctrldiode ctrl ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 30 ua
+xsteal ctrl cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.5 nmos bias units, 30 ua at cmfb = vbn
 
 * output stage
 xdrivep OUTP xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58  $ lvt, low gate level for the pair's drain
 xdriven OUTN xn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-xsourcep OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58  $ 250 ua
-xsourcen OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
+xsourcep OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=250 l=2 ad=72.5 as=72.5 pd=500.58 ps=500.58  $ 250 ua, 12.5 pmos bias units
+xsourcen OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=250 l=2 ad=72.5 as=72.5 pd=500.58 ps=500.58
 
 * miller compensation
 xzerop xp millerp VSS sky130_fd_pr__res_high_po w=2 l=2  $ nulling resistor, about 520 ohm
@@ -64,8 +64,8 @@ cwxn xn VSS 5f
 cwtail tail VSS 5f
 cwctrl ctrl VSS 3f
 cwcmfb cmfb VSS 3f
-cwoutp OUTP VSS 40f
-cwoutn OUTN VSS 40f
+cwoutp OUTP VSS 35f
+cwoutn OUTN VSS 35f
 cwbotp botp VSS 3f
 cwbotn botn VSS 3f
 .ends

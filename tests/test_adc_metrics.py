@@ -155,11 +155,12 @@ def test_command_line_on_a_record(tmp_path, capsys, single_scale):
                  digit_pattern(6 + SAMPLES, [1, 4, 12, 14]), single_scale=single_scale)
 
     status = adc_metrics.main([str(record), "--vdd", "1.8", "--first", "650e-9", "--period", "100e-9",
-                               "--count", "64", "--signal-bin", "23", "--spur-bins", "5", "16"])
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+                               "--count", "64", "--signal-bin", "23", "--spur-bins", "5", "16", "--codes"])
+    output = capsys.readouterr().out.splitlines()
+    lines = dict(line.split(" = ") for line in output if " = " in line)
     assert status == 0
     assert float(lines["sndr_db"]) == pytest.approx(adc_metrics.sndr_db(codes, 23), abs=1e-3)
-    assert lines["codes_first"] == " ".join(str(code) for code in codes[:8])
+    assert "codes: " + " ".join(str(code) for code in codes) in output
     assert float(lines["signal_dbfs"]) == pytest.approx(-1.0, abs=0.05)
     assert int(lines["digits_toggling"]) == 4
     assert int(lines["flash_digits_toggling"]) == 2

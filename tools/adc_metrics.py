@@ -10,7 +10,6 @@ FULL_SCALE_AMPLITUDE = 128.0
 DOUT_BITS = 8
 RAW_DIGITS = 15
 FLASH_DIGITS = (12, 13, 14)
-SHOWN_CODES = 8
 
 
 class MetricsError(Exception):
@@ -193,6 +192,7 @@ def parse_arguments(argv):
     parser.add_argument("--count", type=int, required=True, help="number of samples")
     parser.add_argument("--signal-bin", type=int, required=True, help="FFT bin of the coherent sine")
     parser.add_argument("--spur-bins", type=int, nargs="+", help="bins whose largest is printed as spur_dbfs")
+    parser.add_argument("--codes", action="store_true", help="also list every code of the record")
     return parser.parse_args(argv)
 
 
@@ -223,7 +223,8 @@ def main(argv=None):
     print(f"signal_dbfs = {signal:.3f}")
     if spur is not None:
         print(f"spur_dbfs = {spur:.3f}")
-    print("codes_first = " + " ".join(str(code) for code in codes[:SHOWN_CODES]))
+    if arguments.codes:
+        print("codes: " + " ".join(str(code) for code in codes))
     print(f"code_min = {codes.min()}")
     print(f"code_max = {codes.max()}")
     print(f"digits_toggling = {len(toggling)}")

@@ -1,0 +1,13 @@
+STRAPIPE8 whole converter, 64-sample coherent sine at -1 dBFS
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $ROOT/cells/stage_main.spice
+.include $ROOT/cells/stage_small.spice
+.include $ROOT/cells/flash.spice
+.include $ROOT/cells/strapipe8.spice
+.include $ROOT/benches/converter.spice
+
+* analog supply
+vdda vdda_src 0 {vdd}
+rdda vdda_src vdda 0.5
+
+.end

@@ -1,0 +1,210 @@
+stage-1 comparator pair, decision levels, decision time and triode margin
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/comparator_quarter.spice
+
+* supplies
+vvddd vddd_source 0 {vddd}
+rvddd vddd_source vddd 0.5
+rvss vss 0 0.5
+
+* references
+vrefp refp_source 0 1.15
+rrefp refp_source refp 25
+vrefn refn_source 0 0.65
+rrefn refn_source refn 25
+
+* input, moved by the search
+vinp inp_source 0 0.9
+rinp inp_source inp 50
+vinn inn_source 0 0.9
+rinn inn_source inn 50
+
+* evaluation clock, 10 MHz
+veval eval_source 0 pulse(0 {vddd} 2n 0.5n 0.5n 49.5n 100n)
+reval eval_source eval 50
+vevalb evalb_source 0 pulse({vddd} 0 2n 0.5n 0.5n 49.5n 100n)
+revalb evalb_source evalb 50
+
+* upper and lower comparators
+xupper inp inn refp refn eval evalb above_upper below_upper vddd vss comparator_quarter
+xlower inp inn refn refp eval evalb above_lower below_lower vddd vss comparator_quarter
+
+* decode load
+* the stage decode cell does not exist yet, so each output carries two sky130_fd_sc_hd__inv_1
+* input stages (nfet 0.65/0.15, pfet_01v8_hvt 1.0/0.15) in its place.
+xload_au1_p load_au1 above_upper vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_au1_n load_au1 above_upper vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xload_au2_p load_au2 above_upper vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_au2_n load_au2 above_upper vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xload_bu1_p load_bu1 below_upper vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_bu1_n load_bu1 below_upper vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xload_bu2_p load_bu2 below_upper vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_bu2_n load_bu2 below_upper vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xload_al1_p load_al1 above_lower vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_al1_n load_al1 above_lower vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xload_al2_p load_al2 above_lower vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_al2_n load_al2 above_lower vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xload_bl1_p load_bl1 below_lower vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_bl1_n load_bl1 below_lower vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xload_bl2_p load_bl2 below_lower vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_bl2_n load_bl2 below_lower vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
+.control
+set num_threads=1
+option noinit
+save v(vddd) v(vss) v(eval) v(refn) v(above_upper) v(below_upper) v(above_lower) v(below_lower)
+save v(xupper.latch_p) v(xupper.latch_n) v(xupper.leg_p) @m.xupper.xreference_p_1.msky130_fd_pr__nfet_03v3_nvt[vth]
+save v(xlower.latch_p) v(xlower.latch_n) v(xlower.leg_n) @m.xlower.xreference_n_1.msky130_fd_pr__nfet_03v3_nvt[vth]
+
+* each transient opens a plot of its own, so the search state lives in one base plot
+* and every transient plot is read and then destroyed.
+setplot new
+set base = $curplot
+let faults = 0
+
+* level search
+* one evaluation a transient, bisecting a 160 mV window around each nominal level in 9 steps
+* (0.3 mV), read 15 ns after EVAL rises.
+foreach side 1 -1
+  let nominal = 0.125 * $side
+  let low = nominal - 0.08
+  let high = nominal + 0.08
+  repeat 9
+    let middle = (low + high) / 2
+    let plus = 0.9 + middle / 2
+    let minus = 0.9 - middle / 2
+    alter vinp dc = $&plus
+    alter vinn dc = $&minus
+    tran 50p 17n
+    set run = $curplot
+    let last = length(time) - 1
+    if $side > 0
+      let gap = v(below_upper)[last] - v(above_upper)[last]
+    else
+      let gap = v(below_lower)[last] - v(above_lower)[last]
+    end
+    let state = 0
+    if gap > 0.6 * v(vddd)[last]
+      let state = 1
+    end
+    if gap < -0.6 * v(vddd)[last]
+      let state = -1
+    end
+    set state = $&state
+    setplot $base
+    destroy $run
+    if $state = 0
+      echo "error: comparator side $side undecided at $&middle V"
+      let faults = faults + 1
+    end
+    if $state > 0
+      let high = middle
+    else
+      let low = middle
+    end
+  end
+  let found = (low + high) / 2
+  if abs(found - nominal) > 0.079
+    echo "error: level of side $side outside the search window"
+    let faults = faults + 1
+  end
+  if $side > 0
+    let level_upper = found
+  else
+    let level_lower = found
+  end
+end
+
+* decision time and triode margin at 5 mV overdrive
+* the margin is gate less threshold less drain of the top unit of the string held at 0.65 V,
+* taken when the latch nodes are 100 mV apart.
+let decide = 0
+let margin = 10
+foreach side 1 -1
+  foreach sense 1 -1
+    if $side > 0
+      let middle = level_upper + 0.005 * $sense
+    else
+      let middle = level_lower + 0.005 * $sense
+    end
+    let plus = 0.9 + middle / 2
+    let minus = 0.9 - middle / 2
+    alter vinp dc = $&plus
+    alter vinn dc = $&minus
+    tran 20p 17n
+    set run = $curplot
+    let half = v(vddd)[0] / 2
+    let start = -1
+    let finish = -1
+    let steady = -1
+    let instant = -1
+    meas tran start when v(eval)=$&half rise=1
+    if $side > 0
+      if $sense > 0
+        meas tran finish when v(above_upper)=$&half fall=last
+        meas tran steady min v(below_upper) from=$&start to=17n
+      else
+        meas tran finish when v(below_upper)=$&half fall=last
+        meas tran steady min v(above_upper) from=$&start to=17n
+      end
+      let split = abs(v(xupper.latch_p) - v(xupper.latch_n))
+      let room = v(refn) - @m.xupper.xreference_p_1.msky130_fd_pr__nfet_03v3_nvt[vth] - v(xupper.leg_p)
+    else
+      if $sense > 0
+        meas tran finish when v(above_lower)=$&half fall=last
+        meas tran steady min v(below_lower) from=$&start to=17n
+      else
+        meas tran finish when v(below_lower)=$&half fall=last
+        meas tran steady min v(above_lower) from=$&start to=17n
+      end
+      let split = abs(v(xlower.latch_p) - v(xlower.latch_n))
+      let room = v(refn) - @m.xlower.xreference_n_1.msky130_fd_pr__nfet_03v3_nvt[vth] - v(xlower.leg_n)
+    end
+    meas tran instant when split=0.1 rise=1
+    let headroom = -1
+    if instant > 0
+      meas tran headroom find room at=$&instant
+    end
+    let valid = start gt 0 and finish gt start and instant gt 0
+    let clean = steady gt half
+    set valid = $&valid
+    set clean = $&clean
+    set delay = "$&finish - $&start"
+    set headroom = $&headroom
+    setplot $base
+    destroy $run
+    if $valid = 0
+      echo "error: no decision for side $side, sense $sense"
+      let faults = faults + 1
+    end
+    if $clean = 0
+      echo "error: both outputs fell for side $side, sense $sense"
+      let faults = faults + 1
+    end
+    let delay = $delay
+    if delay > decide
+      let decide = delay
+    end
+    if $headroom < margin
+      let margin = $headroom
+    end
+  end
+end
+
+* figures
+if faults > 0
+  echo "error: $&faults faults, figures withheld"
+else
+  let upper_error = (level_upper - 0.125) * 1e3
+  let lower_error = (level_lower + 0.125) * 1e3
+  let decide_ns = decide * 1e9
+  let margin_mv = margin * 1e3
+  echo "upper_error_mv = $&upper_error"
+  echo "lower_error_mv = $&lower_error"
+  echo "decide_ns = $&decide_ns"
+  echo "triode_margin_mv = $&margin_mv"
+end
+.endc
+
+.end

@@ -1,0 +1,90 @@
+* record: 23 cycles in 64 samples at 10 MS/s, after a pre-roll of 8 cycles.
+* stage 1 samples on the falling CLK edges at 50.25 ns + k 100 ns. The post step
+* reads DOUT 475 ns after the first recorded edge (sample 8, 850.25 ns).
+.param fin=3.59375meg
+.param amplitude={0.5*10**(-1/20)}
+.param first_edge=850.25n
+.param first_sample={first_edge + 1.2n}
+.param phase={1.997 - 360*fin*first_sample}
+
+* digital supply and references through their real impedances
+vddd vddd_src 0 {vddd}
+rddd vddd_src vddd 0.5
+vrefp refp_src 0 1.15
+rrefp refp_src refp 25
+vrefn refn_src 0 0.65
+rrefn refn_src refn 25
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 50
+ibias 0 ibias 20u
+ribias ibias 0 10meg
+
+* input, 100 ohm differential source
+vinp inp_src 0 sin(0.9 {amplitude/2} {fin} 0 0 {phase})
+rinp inp_src inp 50
+vinn inn_src 0 sin(0.9 {amplitude/2} {fin} 0 0 {phase + 180})
+rinn inn_src inn 50
+
+* clock and reset
+vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n 49.5n 100n)
+rclk clk_src clk 50
+vrst rst_src 0 pwl(0 0 20n 0 20.5n {vddd})
+rrst rst_src rst_n 50
+
+xadc inp inn refp refn vcm ibias clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 vdda vddd 0 strapipe8
+
+* correction logic, element 0 of each port list is the msb of the wrapper vector
+.model logic_in adc_bridge in_low={vddd/2} in_high={vddd/2}
+aclk [clk rst_n] [clk_d rst_n_d] logic_in
+adigits [d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0]
++ [d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] logic_in
+.model correction_logic d_cosim simulation="$ROOT/build/cosim/correction_cosim.so"
+acorrection [rst_n_d clk_d d14_d d13_d d12_d d11_d d10_d d9_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d]
++ [dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] correction_logic
+.model logic_out dac_bridge out_low=0 out_high={vddd}
+adout [dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
++ [dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0] logic_out
+
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14)
+.save i(vdda) i(vddd) v(vcm) v(vdda_src) v(vddd_src)
+.save v(xadc.r1p) v(xadc.r1n) v(xadc.r2p) v(xadc.r2n) v(xadc.r3p) v(xadc.r3n)
+.save v(xadc.r4p) v(xadc.r4n) v(xadc.r5p) v(xadc.r5n) v(xadc.r6p) v(xadc.r6n)
+
+* the switched-capacitor cmfb nodes have no dc path; start them at their tt level
+.ic v(xadc.xs1.xota.cmfb)=0.84 v(xadc.xs2.xota.cmfb)=0.84 v(xadc.xs3.xota.cmfb)=0.84
+.ic v(xadc.xs4.xota.cmfb)=0.84 v(xadc.xs5.xota.cmfb)=0.84 v(xadc.xs6.xota.cmfb)=0.84
+
+.control
+set num_threads=1
+tran 1n 7.7u
+rusage totiter traniter tranpoints tranaccepts tranrejects totcputime
+
+* output common mode of each ota at the end of its amplify phase around the first recorded sample;
+* odd stages amplify until CLK rises, even stages until it falls
+let odd_end = 850.25e-9 + 49e-9
+let even_end = 850.25e-9 + 99e-9
+let cm1 = (v(xadc.r1p) + v(xadc.r1n))/2 - v(vcm)
+let cm2 = (v(xadc.r2p) + v(xadc.r2n))/2 - v(vcm)
+let cm3 = (v(xadc.r3p) + v(xadc.r3n))/2 - v(vcm)
+let cm4 = (v(xadc.r4p) + v(xadc.r4n))/2 - v(vcm)
+let cm5 = (v(xadc.r5p) + v(xadc.r5n))/2 - v(vcm)
+let cm6 = (v(xadc.r6p) + v(xadc.r6n))/2 - v(vcm)
+meas tran error1 find cm1 at=$&odd_end
+meas tran error2 find cm2 at=$&even_end
+meas tran error3 find cm3 at=$&odd_end
+meas tran error4 find cm4 at=$&even_end
+meas tran error5 find cm5 at=$&odd_end
+meas tran error6 find cm6 at=$&even_end
+compose errors values $&error1 $&error2 $&error3 $&error4 $&error5 $&error6
+let cm_error_mv = vecmax(abs(errors)) * 1000
+echo "cm_error_mv = $&cm_error_mv"
+
+* power over the record, both supplies
+let supply_power = -(i(vdda) * v(vdda_src) + i(vddd) * v(vddd_src))
+meas tran power avg supply_power from=850n to=7250n
+let power_mw = power * 1000
+echo "power_mw = $&power_mw"
+
+wrdata adc_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14)
+.endc
