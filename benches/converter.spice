@@ -52,8 +52,11 @@ adout [dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
 .save v(xadc.r4p) v(xadc.r4n) v(xadc.r5p) v(xadc.r5n) v(xadc.r6p) v(xadc.r6n)
 
 * the switched-capacitor cmfb nodes have no dc path; start them at their tt level
-.ic v(xadc.xs1.xota.cmfb)=0.84 v(xadc.xs2.xota.cmfb)=0.84 v(xadc.xs3.xota.cmfb)=0.84
-.ic v(xadc.xs4.xota.cmfb)=0.84 v(xadc.xs5.xota.cmfb)=0.84 v(xadc.xs6.xota.cmfb)=0.84
+.ic v(xadc.xs1.xota.cmfb)=0.85 v(xadc.xs2.xota.cmfb)=0.85 v(xadc.xs3.xota.cmfb)=0.85
+.ic v(xadc.xs4.xota.cmfb)=0.85 v(xadc.xs5.xota.cmfb)=0.85 v(xadc.xs6.xota.cmfb)=0.85
+
+* klu is the faster solver here; none of these runs is a noise analysis
+.options klu
 
 .control
 set num_threads=1

@@ -49,9 +49,12 @@ cload3p r3p 0 200f
 cload3n r3n 0 200f
 
 * the switched-capacitor cmfb nodes have no dc path; start them at their tt level
-.ic v(xs1.xota.cmfb)=0.84 v(xs2.xota.cmfb)=0.84 v(xs3.xota.cmfb)=0.84
+.ic v(xs1.xota.cmfb)=0.85 v(xs2.xota.cmfb)=0.85 v(xs3.xota.cmfb)=0.85
 
 .save v(r1p) v(r1n) v(p2) v(dhi) v(dlo) v(inp) v(inn) v(refp) v(refn) v(clk)
+
+* klu is the faster solver here; none of these runs is a noise analysis
+.options klu
 
 .control
 set num_threads=1
@@ -62,6 +65,7 @@ let fast = vector(cycles)
 let slow = vector(cycles)
 let ideal = vector(cycles)
 let digit = vector(cycles)
+let fast_digit = vector(cycles)
 
 * fast run, residue 40 ns after p2 rises
 tran 1n 1.85u
@@ -72,7 +76,10 @@ while k <= last
   meas tran rise_at when v(p2)=0.9 rise=1 from=$&edge
   let at = rise_at + 40e-9
   meas tran residue find rd at=$&at
+  meas tran high find v(dhi) at=$&at
+  meas tran low find v(dlo) at=$&at
   let fast[k - first] = residue
+  let fast_digit[k - first] = (high gt 0.9) + (low gt 0.9) - 1
   let k = k + 1
 end
 
@@ -100,12 +107,17 @@ while k <= last
   let k = k + 1
 end
 
-let error = abs(fast - slow) * 1000
+* an input 2 mV from a level may be decided either way; the reference then moves by the
+* difference of the digits times vref
+let reference_for_fast = slow + (digit - fast_digit) * 0.5
+let error = abs(fast - reference_for_fast) * 1000
+let decisions_differ = mean(abs(digit - fast_digit)) * cycles
 let static = abs(slow - ideal) * 1000
 let error_mv = vecmax(error)
 let static_error_mv = vecmax(static)
-print digit
+print digit fast_digit
 print fast slow ideal
+echo "decisions_differ = $&decisions_differ"
 echo "error_mv = $&error_mv"
 echo "static_error_mv = $&static_error_mv"
 .endc

@@ -33,6 +33,9 @@ cload2n r2n 0 200f
 
 .save v(r1p) v(r1n) v(r2p) v(r2n) v(vcm) v(vcmi) v(vbp) v(vbn)
 
+* klu is the faster solver here; none of these runs is a noise analysis
+.options klu
+
 .control
 set num_threads=1
 tran 1n 3u

@@ -6,17 +6,17 @@ xinp xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.5
 xinn xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * input stage loads, fixed part
-xloadp xp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=2 ad=5.51 as=5.51 pd=38.58 ps=38.58  $ 100 ua, set so that cmfb sits at vbn at tt
-xloadn xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=19 l=2 ad=5.51 as=5.51 pd=38.58 ps=38.58
+xloadp xp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 ua, ten fingers of the vbn diode
+xloadn xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input stage loads, common-mode controlled part
-xtrimp xp ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 50 ua, l = 1 keeps the control pole fast
-xtrimn xn ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtrimp xp ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 50 ua, l = 1 keeps the control pole fast
+xtrimn xn ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode control: cmfb steals current from the diode, which inverts the loop once more
-xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ 60 ua, 3 pmos bias units
-xctrldiode ctrl ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 30 ua
-xsteal ctrl cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 1.5 nmos bias units, 30 ua at cmfb = vbn
+xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 60 ua, 3 pmos bias units
+xctrldiode ctrl ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 30 ua, same fingers as the trim devices
+xsteal ctrl cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 30 ua at cmfb = vbn
 
 * output stage
 xdrivep OUTP xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58  $ lvt, low gate level for the pair's drain
@@ -35,24 +35,20 @@ xsensep cmfb OUTP sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07  $ 100 ff
 xsensen cmfb OUTN sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 * cmfb switched capacitors, across the sensing capacitors on ph1 and charged to vcm - vbn on ph2
+* the switches are nmos alone because each switched node is near vcm once sh shorts the outputs.
+* pmos halves added their larger channel charge to cmfb and pulled the output common mode 10 to 25 mv low
 xswitchedp topp botp sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 ff, a third of the error per cycle
 xswitchedn topn botn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xs1bpn botp PH1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs1bpp botp PH1B OUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1bnn botn PH1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs1bnp botn PH1B OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1tpn topp PH1 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs1tpp topp PH1B cmfb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1tnn topn PH1 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs1tnp topn PH1B cmfb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bpn botp PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2bpp botp PH2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bnn botn PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2bnp botn PH2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2tpn topp PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2tpp topp PH2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2tnn topn PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2tnp topn PH2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1bpn botp PH1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs1bnn botn PH1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs1tpn topp PH1 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs1tnn topn PH1 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdummyp cmfb PH1B cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ takes back the channel charge that the opening top switches leave on cmfb
+xdummyn cmfb PH1B cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2bpn botp PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2bnn botn PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2tpn topp PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2tnn topn PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * output short while the stage samples
 xshortn OUTP SH OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

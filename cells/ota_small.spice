@@ -6,17 +6,17 @@ xinp xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80
 xinn xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * input stage loads, fixed part
-xloadp xp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.9 l=2 ad=1.711 as=1.711 pd=12.38 ps=12.38  $ 32 ua, set so that cmfb sits at vbn at tt
-xloadn xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5.9 l=2 ad=1.711 as=1.711 pd=12.38 ps=12.38
+xloadp xp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 40 ua, four fingers of the vbn diode
+xloadn xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input stage loads, common-mode controlled part
-xtrimp xp ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ 25 ua, l = 1 keeps the control pole fast
-xtrimn xn ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xtrimp xp ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 ua, l = 1 keeps the control pole fast
+xtrimn xn ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode control: cmfb steals current from the diode, which inverts the loop once more
-xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ 24 ua, 1.2 pmos bias units
-xctrldiode ctrl ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 12 ua
-xsteal ctrl cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 0.6 nmos bias unit, 12 ua at cmfb = vbn
+xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 20 ua, one pmos bias unit
+xctrldiode ctrl ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 ua, same finger as the trim devices
+xsteal ctrl cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 ua at cmfb = vbn
 
 * output stage
 xdrivep OUTP xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, low gate level for the pair's drain
@@ -35,24 +35,19 @@ xsensep cmfb OUTP sky130_fd_pr__cap_mim_m3_1 w=5 l=5  $ 50 ff
 xsensen cmfb OUTN sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * cmfb switched capacitors, across the sensing capacitors on ph1 and charged to vcm - vbn on ph2
+* the switches are nmos alone because each switched node is near vcm once sh shorts the outputs.
+* pmos halves added their larger channel charge to cmfb and pulled the output common mode 10 to 25 mv low
 xswitchedp topp botp sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54  $ 25 ff, a third of the error per cycle
 xswitchedn topn botn sky130_fd_pr__cap_mim_m3_1 w=3.54 l=3.54
-xs1bpn botp PH1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs1bpp botp PH1B OUTP VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1bnn botn PH1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs1bnp botn PH1B OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1tpn topp PH1 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs1tpp topp PH1B cmfb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs1tnn topn PH1 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs1tnp topn PH1B cmfb VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bpn botp PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2bpp botp PH2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2bnn botn PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2bnp botn PH2B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2tpn topp PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2tpp topp PH2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2tnn topn PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xs2tnp topn PH2B VBN VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1bpn botp PH1 OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs1bnn botn PH1 OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs1tpn topp PH1 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs1tnn topn PH1 cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdummy cmfb PH1B cmfb VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ takes back the channel charge that the opening top switches leave on cmfb
+xs2bpn botp PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2bnn botn PH2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2tpn topp PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xs2tnn topn PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * output short while the stage samples
 xshortn OUTP SH OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,0 +1,39 @@
+Design notes
+============
+
+Each note records a design failure met while building STRAPIPE8, its cause and the fix. Figures name the command and corner that produced them. All figures are from schematic simulations.
+
+Comparator latch that resets low
+--------------------------------
+
+The first comparator latch reset its outputs low and fed its cross-coupled PMOS pair through a PMOS header. In simulation the latch decided near its trip point, where the triode legs carried only about 10 mV of difference, and the decision came out with the wrong polarity and little gain. The latch was changed to reset high (PMOS reset switches on the latch nodes, an NMOS evaluation switch on each side between the cross-coupled NMOS sources and the triode legs). The legs' sources stay at VSS, so the native input devices remain in triode. The triode margin of the REFN device at 100 mV of output split is 436 mV or more at every corner run (comparator_levels with 30 samples at tt, ss_cold and ff_hot).
+
+Comparator decision time
+------------------------
+
+The comparator decides in 5.3 to 6.8 ns for 5 mV of overdrive, against 3 ns in the plan. The latch devices are large to hold the offset sigma near 5 mV, and both latch nodes fall together to about 0.75 V before they separate. A strong PMOS pair decided faster but multiplied its threshold mismatch into the input about 40 times. The late digit switches the DAC after the amplify phase has started, so inputs near a decision level settle from a larger step. At tt this costs about 1.8 mV of the 2 mV residue budget (residue_settle, `signoff sim signoff/strapipe8.toml residue_settle --corner tt --samples 0`). The decision time is still open.
+
+Comparator simulation cost
+--------------------------
+
+The first comparator built each leg from four parallel strings of four native units, 56 devices a comparator. Sixteen comparators then held about half of the converter's devices. Each group of parallel strings was merged into one string of units four times as wide. The threshold sigma of the merged string equals that of the parallel strings, because it depends on the total gate area. The mean level error moved from -0.8 mV to -2.3 mV at tt, and the 30-sample 3 sigma range is -18.9 to +16.1 mV (`signoff sim signoff/strapipe8.toml comparator_levels --corner tt --samples 30`). The comparator now has 32 devices.
+
+Common-mode feedback polarity
+-----------------------------
+
+A switched-capacitor CMFB that drives the first-stage NMOS loads of a two-stage Miller OTA closes a positive loop, because the path to the output holds two inversions. The CMFB node instead drives a device that steals current from a diode, and that diode sets part of the first-stage loads, which adds the third inversion.
+
+Static common-mode error of the amplifiers
+------------------------------------------
+
+In the start-up bench the output common mode of ota_main settled 11.7 mV and that of ota_small 26.7 mV below VCM at tt (`signoff sim signoff/strapipe8.toml startup --corner tt --samples 0`). The switched-capacitor CMFB sets the output common mode to VCM plus the difference between the control voltage that the amplifier needs and the bias replica VBN, so any replica error appears at the output one to one.
+
+Residue reference with a different digit
+-----------------------------------------
+
+residue_settle compares each fast residue with the residue of a run whose amplify phase is ten times longer. Inputs 2 mV from a decision level were sometimes decided differently in the two runs (input -0.123 V at tt), which read as a 500 mV error. The reference residue is now moved by the difference of the two digits times Vref, and the bench prints how many decisions differed.
+
+Whole-converter simulation time
+-------------------------------
+
+A whole-converter run must cost at most 4 CPU-minutes at any corner. It does not. The converter holds about 1,200 MOSFETs after the comparator change above, at about 5 ms of CPU a Newton iteration with the KLU solver. Any XSPICE event-driven instance in the deck, even one adc_bridge with a constant input and nothing behind it, roughly triples the number of time points (2,480 against 861 over the first 0.3 us of adc_sine at tt). The correction logic must run in the transistor run through d_cosim, so the bridges stay. KLU instead of Sparse 1.3 cut the CPU time by 16 to 32 %. The overrun stands in the pending list.
