@@ -53,9 +53,6 @@ cload3n r3n 0 200f
 
 .save v(r1p) v(r1n) v(p2) v(dhi) v(dlo) v(inp) v(inn) v(refp) v(refn) v(clk)
 
-* klu is the faster solver here; none of these runs is a noise analysis
-.options klu
-
 .control
 set num_threads=1
 let first = 6

@@ -33,9 +33,6 @@ cload2n r2n 0 200f
 
 .save v(r1p) v(r1n) v(r2p) v(r2n) v(vcm) v(vcmi) v(vbp) v(vbn)
 
-* klu is the faster solver here; none of these runs is a noise analysis
-.options klu
-
 .control
 set num_threads=1
 tran 1n 3u
@@ -48,7 +45,9 @@ meas tran small_error find cm_small at=2.949u
 meas tran vcmi_v find v(vcmi) at=2.999u
 let main_cm_error_mv = abs(main_error) * 1000
 let small_cm_error_mv = abs(small_error) * 1000
-compose errors values $&main_cm_error_mv $&small_cm_error_mv
+let errors = vector(2)
+let errors[0] = main_cm_error_mv
+let errors[1] = small_cm_error_mv
 let cm_error_mv = vecmax(errors)
 echo "main_cm_error_mv = $&main_cm_error_mv"
 echo "small_cm_error_mv = $&small_cm_error_mv"
