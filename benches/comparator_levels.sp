@@ -2,10 +2,14 @@ stage-1 comparator pair, decision levels, decision time and triode margin
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/comparator_quarter.spice
+.include ../cells/digit_decode.spice
+.include ../cells/mdac_main.spice
 
 * supplies
 vvddd vddd_source 0 {vddd}
 rvddd vddd_source vddd 0.5
+vvdda vdda_source 0 {vdd}
+rvdda vdda_source vdda 0.5
 rvss vss 0 0.5
 
 * references
@@ -30,25 +34,18 @@ revalb evalb_source evalb 50
 xupper inp inn refp refn eval evalb above_upper below_upper vddd vss comparator_quarter
 xlower inp inn refn refp eval evalb above_lower below_lower vddd vss comparator_quarter
 
-* decode load
-* the stage decode cell does not exist yet, so each output carries two sky130_fd_sc_hd__inv_1
-* input stages (nfet 0.65/0.15, pfet_01v8_hvt 1.0/0.15) in its place.
-xload_au1_p load_au1 above_upper vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_au1_n load_au1 above_upper vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xload_au2_p load_au2 above_upper vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_au2_n load_au2 above_upper vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xload_bu1_p load_bu1 below_upper vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_bu1_n load_bu1 below_upper vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xload_bu2_p load_bu2 below_upper vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_bu2_n load_bu2 below_upper vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xload_al1_p load_al1 above_lower vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_al1_n load_al1 above_lower vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xload_al2_p load_al2 above_lower vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_al2_n load_al2 above_lower vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xload_bl1_p load_bl1 below_lower vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_bl1_n load_bl1 below_lower vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xload_bl2_p load_bl2 below_lower vddd vddd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_bl2_n load_bl2 below_lower vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+* decode load, as in the stage; the amplify phase is taken as the evaluation phase
+xdecode above_upper above_lower below_lower eval evalb selp selpb selm selmb sel0 sel0b dhi dlo vddd vss digit_decode
+
+* the stage-1 capacitor network on the same inputs, sampling while the comparators reset;
+* bench sources stand in for the amplifier's outputs and the summing-node level
+vvcm vcm_source 0 0.9
+rvcm vcm_source vcm 50
+rout_p vcm outp 50
+rout_n vcm outn 50
+vvcmi vcmi_source 0 0.5
+rvcmi vcmi_source vcmi 50
+xmdac inp inn outp outn xp xn refp refn vcm vcmi evalb eval evalb eval evalb selp selpb selm selmb sel0 sel0b vdda vss mdac_main
 
 .control
 set num_threads=1
