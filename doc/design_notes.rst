@@ -36,4 +36,11 @@ residue_settle compares each fast residue with the residue of a run whose amplif
 Whole-converter simulation time
 -------------------------------
 
-A whole-converter run must cost at most 4 CPU-minutes at any corner. It does not. The converter holds about 1,200 MOSFETs after the comparator change above, at about 5 ms of CPU a Newton iteration with the KLU solver. Any XSPICE event-driven instance in the deck, even one adc_bridge with a constant input and nothing behind it, roughly triples the number of time points (2,480 against 861 over the first 0.3 us of adc_sine at tt). The correction logic must run in the transistor run through d_cosim, so the bridges stay. KLU instead of Sparse 1.3 cut the CPU time by 16 to 32 %. The overrun stands in the pending list.
+A whole-converter run must cost at most 4 CPU-minutes at any corner. It does not. adc_sine at ff_hot took 10.7 CPU-minutes for its 77 clock cycles, 8.4 CPU-seconds a cycle, over 61,471 time points and 243,379 Newton iterations (`signoff sim signoff/strapipe8.toml adc_sine --corner ff_hot --samples 0`, one thread). At ss_cold it took 11.7 CPU-minutes. The converter holds 1,165 kit device instances (1,088 MOSFETs, 63 MIM capacitors and 14 poly resistors), counted from the subcircuit hierarchy.
+
+Any XSPICE event-driven instance in the deck roughly triples the number of time points, even one adc_bridge with a constant input and nothing behind it (2,480 against 861 time points over the first 0.3 us of adc_sine at tt). The correction logic must run in the transistor run through d_cosim, so the bridges stay. KLU instead of Sparse 1.3 cut the CPU time of the converter by 16 to 32 %, and merging the comparator strings cut the device count by a quarter. KLU made the short benches slower instead (residue_settle ran for over 15 CPU-minutes with it against 80 s without), so only the converter decks use it. The overrun stands in the pending list.
+
+Common mode at the record start
+-------------------------------
+
+The converter decks first started only the CMFB nodes at their tt level (0.85 V). At ss_cold the operating point then put the OTA outputs near the rail, the sensing capacitors charged to the wrong voltage, and the output common mode was still 150 to 230 mV above VCM at the first recorded sample (`signoff sim signoff/strapipe8.toml adc_sine --corner ss_cold --samples 0`). The decks now also start every OTA output at VCM, which charges the sensing capacitors to their steady state. At ss_cold the common mode of stage 3 is then 4.4 to 5 mV from VCM after eight cycles, while that of stage 1 still moves between 13 and 23 mV with the signal. The output common mode of ota_main depends on the residue swing, by about 20 mV at the end of the amplify phase for a 0.3 V residue at tt (startup bench with a DC input), and the CMFB does not remove it while the outputs are shorted. This is still open.

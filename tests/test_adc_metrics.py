@@ -79,6 +79,18 @@ def test_minus_one_dbfs_sine():
     assert adc_metrics.level_dbfs(codes, [CYCLES]) == pytest.approx(20 * math.log10(0.891), abs=1e-9)
 
 
+def test_spur_at_the_nyquist_bin():
+    # an error of +-2 codes alternating every sample has a mean square of 4 codes
+    codes = 128 + 2.0 * (-1.0) ** np.arange(SAMPLES)
+    expected = 10 * math.log10(4 / (128**2 / 2))
+    assert adc_metrics.level_dbfs(codes, [7, SAMPLES // 2]) == pytest.approx(expected, abs=1e-9)
+    assert adc_metrics.level_dbfs(codes, [SAMPLES // 2, 7]) == pytest.approx(expected, abs=1e-9)
+    with pytest.raises(adc_metrics.MetricsError):
+        adc_metrics.level_dbfs(codes, [SAMPLES // 2 + 1])
+    with pytest.raises(adc_metrics.MetricsError):
+        adc_metrics.sndr_db(codes + tone(10, CYCLES), SAMPLES // 2)
+
+
 def test_spur_is_the_largest_bin_in_either_order():
     codes = 128 + tone(100, CYCLES) + tone(0.5, 5) + tone(2, 9)
     expected = 20 * math.log10(2 / 128)

@@ -26,9 +26,10 @@ def check_codes(codes):
     return codes
 
 
-def _check_bin(bin_number, samples):
-    if int(bin_number) != bin_number or not 0 < bin_number < samples / 2:
-        raise MetricsError(f"bin {bin_number} is not between 1 and {(samples - 1) // 2} for {samples} samples")
+def _check_bin(bin_number, samples, nyquist=False):
+    highest = samples // 2 if nyquist else (samples - 1) // 2
+    if int(bin_number) != bin_number or not 0 < bin_number <= highest:
+        raise MetricsError(f"bin {bin_number} is not between 1 and {highest} for {samples} samples")
     return int(bin_number)
 
 
@@ -62,7 +63,8 @@ def level_dbfs(codes, bins):
     power = power_spectrum(codes)
     if len(bins) == 0:
         raise MetricsError("no spur bin given")
-    largest = max(power[_check_bin(b, len(codes))] for b in bins)
+    # a spur may sit at the Nyquist bin, where an error repeats every two samples
+    largest = max(power[_check_bin(b, len(codes), nyquist=True)] for b in bins)
 
     # an empty bin reads as -300 dBFS so that the printed figure stays a number
     return max(-300.0, 10 * math.log10(max(largest, 1e-300) / (FULL_SCALE_AMPLITUDE**2 / 2)))
