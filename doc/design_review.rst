@@ -49,7 +49,7 @@ First review
      - A triode-input latch reads a 1 % load imbalance as about 34 mV of offset, and decode logic on one output is a 10 % imbalance.
      - serious
      - Mean error under 5 mV and sigma under 10 mV at every corner. Each latch output drives one identical buffer, and the decode hangs on the buffers.
-     - comparator_levels loads the buffers with the real decode. The extracted core and the run with 0.1 fF added to one output are not done yet.
+     - comparator_levels loads the buffers with the real decode and the inputs with the stage-1 capacitor network. The extracted core and the run with 0.1 fF added to one output are not done yet.
    * - R8
      - With VCMI at 0.5 V and an nfet_01v8 second stage the PMOS input pair sits in triode at ff_hot, and the gain row fails.
      - serious
@@ -69,7 +69,7 @@ First review
      - At fs/4 the ripple's edges land at one fixed point of the clock cycle, and the spur changes by up to 50 dB with that point.
      - minor
      - adc_ripple runs at the worst ripple delay found by a recorded sweep over one clock period.
-     - The sweep is a make target. It is not recorded yet.
+     - The sweep is not built or recorded yet, and adc_ripple runs at a ripple delay of 0.
    * - R12
      - Body effect at the 0.9 V quiescent level leaves the lvt NMOS of a transmission gate almost off at ss_cold.
      - minor
@@ -117,7 +117,7 @@ Second review
      - An OTA output short that closes when the stage starts sampling collapses the residue while the next stage's comparators may still be deciding, which moves their effective levels outwards.
      - serious
      - The short closes on P1S and P2S, which rise at least 4 ns after P1 and P2 rise and fall with them.
-     - The clockgen timing run in the design notes. Levels of stage 2 and of the flash with the real preceding stage are not checked yet.
+     - clockgen_timing prints short_after_fire_ns, which the project's row output_short_after_fire holds above 7 ns, longer than the slowest comparator decision. Levels of stage 2 and of the flash with the real preceding stage are not checked yet.
    * - S4
      - No bench includes an extracted netlist, so the rows that require the extracted stage-1 core would be met by schematics.
      - serious
