@@ -47,6 +47,6 @@ signoff: $(COSIM_LIB)
 sim: $(COSIM_LIB)
 	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "sim: no corner '$(CORNER)' in the kit's set tt, ss, ff"; exit 1; }
 	signoff sim signoff/strapipe8.toml adc_sine --corner $(SIGNOFF_CORNER_$(CORNER)) --samples 0 \
-	  --at temp=$(TEMP),vdd=$(VDD),vddd=$(VDD)
+	  --at temp=$(TEMP) --at vdd=$(VDD) --at vddd=$(VDD)
 	@record=$$(ls -t $$(find $(SIM_DIR) -name adc_record.txt) | head -n 1); \
 	  python3 tools/adc_metrics.py $$record --vdd $(VDD) $(RECORD_ARGS) --codes
