@@ -13,9 +13,31 @@ STRAPIPE8 is an 8-bit, 10 MS/s pipeline ADC hard IP for SKY130 at 1.8 V. It conv
 
 ## Results
 
-Every figure below comes from a simulation of the schematic (no block is drawn or extracted yet), from the command and corner named beside it. Rows not yet met are listed in signoff/pending with their figures.
+Every figure below comes from a simulation of the schematic, since no block is drawn or extracted yet. The specification holds the SNDR, amplifier, settling and comparator rows on the extracted stage-1 core, so these figures do not yet close those rows. What is not built or not met is listed in signoff/pending.
 
-RESULTS_TABLE
+Figures from `signoff run signoff/strapipe8.toml` on the schematic at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The worst corner is named.
+
+| Row | Limit | Figure | Worst corner |
+|---|---|---|---|
+| SNDR at tt, 64 samples of a 23-cycle sine at -1 dBFS | at least 46 dB | 48.68 dB | tt |
+| SNDR at every corner | at least 43 dB | 48.68 to 49.55 dB | tt |
+| power at tt, both supplies | at most 10 mW | 5.79 mW | tt |
+| stage-1 OTA DC gain | at least 60 dB | 68.27 to 72.79 dB | ff_hot |
+| stage-1 OTA phase margin at beta 0.5 | at least 60 deg | 74.2 to 75.5 deg | ss_cold |
+| stage-1 OTA CMFB phase margin | at least 60 deg | 67.7 to 72.3 deg | ff_hot |
+| scaled OTA phase margin at beta 0.5 | at least 60 deg | 76.9 to 79.6 deg | ff_hot |
+| scaled OTA CMFB phase margin | at least 60 deg | 69.9 to 77.1 deg | ff_hot |
+| stage-1 residue error 40 ns into the amplify phase | at most 2 mV | 1.64 to 1.72 mV | tt |
+| upper comparator level less +Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -21.7 to +16.3 mV | ss_cold |
+| lower comparator level less -Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -17.8 to +18.7 mV | ss_cold |
+| supply ripple spur, 2 mismatch samples a corner | at most -50 dBFS | -63.7 to -57.4 dBFS | ff_hot |
+| OTA output common mode 2 us after a 1 us supply ramp | at most 20 mV | 3.3 to 10.3 mV | ff_hot |
+| model agreement, model INL, long model SNDR | | not measured, the model is not built | |
+| correction logic bench, reset test, slack and route violations | | not measured, not built | |
+
+The project's own rows hold the clock phases (`signoff sim signoff/strapipe8.toml clockgen_timing --corner C` at each corner): the early phases lead by 0.64 to 1.00 ns (at least 0.5 ns), the non-overlap gaps are 1.34 to 2.15 ns (1 to 4 ns), and each output short closes 7.3 to 11.1 ns after the next stage's comparators fire (at least 7 ns, longer than their slowest decision of 6.8 ns). The worst of each is at ff_hot.
+
+The comparator figures rest on the kit's threshold mismatch alone, because its Monte Carlo models leave out current-factor and oxide mismatch. The flash's upper digit D[14] toggles only where an offset pushes the stage-6 residue above +Vref/2, which an ideal chain of 1.5-bit stages never does, so adc_sine counts 14 of the 15 raw digits toggling at tt, ss_cold and ff_hot and 15 at ss_hot.
 
 ## Ports
 
