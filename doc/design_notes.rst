@@ -44,3 +44,8 @@ Common mode at the record start
 -------------------------------
 
 The converter decks first started only the CMFB nodes at their tt level (0.85 V). At ss_cold the operating point then put the OTA outputs near the rail, the sensing capacitors charged to the wrong voltage, and the output common mode was still 150 to 230 mV above VCM at the first recorded sample (`signoff sim signoff/strapipe8.toml adc_sine --corner ss_cold --samples 0`). The decks now also start every OTA output at VCM, which charges the sensing capacitors to their steady state. A 1.2 us run of the adc_sine deck at ss_cold with this start put the common mode of stage 3 at 4.4 to 5 mV from VCM after eight cycles, while that of stage 1 still moved between 13 and 23 mV with the signal. In the sign-off run (`signoff run signoff/strapipe8.toml`) the worst figure at the first recorded sample is 5.9 mV at tt (stage 6) and 14.7 mV at ss_cold (stage 1), both above the 5 mV that the record start needs. The output common mode of ota_main depends on the residue swing, by about 20 mV at the end of the amplify phase for a 0.3 V residue at tt (startup bench with a DC input), and the CMFB does not remove it while the outputs are shorted. This is still open.
+
+Node ranges at tt
+-----------------
+
+Node ranges were read from 0.8 to 1.5 us of the adc_sine deck at tt, run by hand from the deck of the sign-off run with the ranges added as measurements. The stage-1 outputs span 0.58 to 1.26 V, wider than the 0.65 to 1.15 V of the settled residues, because each amplify phase starts from the shorted level and the DAC switches only after the comparators decide. The summing nodes of stage 1 stay within 0.32 to 0.64 V around VCMI, VCMI moves by 8 mV (0.490 to 0.498 V) with the charge that the summing-node switches draw, and VBP and VBN move by less than 3 mV. Neither supply droops by more than 3.3 mV through its 0.5 ohm source.
