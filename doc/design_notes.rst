@@ -43,7 +43,11 @@ Any XSPICE event-driven instance in the deck roughly triples the number of time 
 Common mode at the record start
 -------------------------------
 
-The converter decks first started only the CMFB nodes at their tt level (0.85 V). At ss_cold the operating point then put the OTA outputs near the rail, the sensing capacitors charged to the wrong voltage, and the output common mode was still 150 to 230 mV above VCM at the first recorded sample (`signoff sim signoff/strapipe8.toml adc_sine --corner ss_cold --samples 0`). The decks now also start every OTA output at VCM, which charges the sensing capacitors to their steady state. A 1.2 us run of the adc_sine deck at ss_cold with this start put the common mode of stage 3 at 4.4 to 5 mV from VCM after eight cycles, while that of stage 1 still moved between 13 and 23 mV with the signal. In the sign-off run (`signoff run signoff/strapipe8.toml`) the worst figure at the first recorded sample is 5.9 mV at tt (stage 6) and 14.7 mV at ss_cold (stage 1), both above the 5 mV that the record start needs. The output common mode of ota_main depends on the residue swing, by about 20 mV at the end of the amplify phase for a 0.3 V residue at tt (startup bench with a DC input), and the CMFB does not remove it while the outputs are shorted. This is still open.
+The converter decks first started only the CMFB nodes at their tt level (0.85 V). At ss_cold the operating point then put the OTA outputs near the rail, the sensing capacitors charged to the wrong voltage, and the output common mode was still 150 to 230 mV above VCM at the first recorded sample (`signoff sim signoff/strapipe8.toml adc_sine --corner ss_cold --samples 0`). The decks now also start every OTA output at VCM, which charges the sensing capacitors to their steady state. A 1.2 us run of the adc_sine deck at ss_cold with this start put the common mode of stage 3 at 4.4 to 5 mV from VCM after eight cycles, while that of stage 1 still moved between 13 and 23 mV with the signal. In the sign-off run (`signoff run signoff/strapipe8.toml`) the worst figure at the first recorded sample is 5.9 mV at tt (stage 6) and 14.7 mV at ss_cold (stage 1), both above the 5 mV that the record start needs.
+
+The output common mode of ota_main depends on the residue swing, by about 20 mV at the end of the amplify phase for a 0.3 V residue at tt (startup bench with a DC input), and the CMFB does not remove it while the outputs are shorted.
+
+One attempt to lower it widened the dummy switch on the CMFB node of ota_small from 1.5 to 2 um. In the start-up bench the static error of ota_small then fell from 3.8 to -2.1 mV at tt and from 6.5 to -1.8 mV at ff_hot (the start-up deck of the sign-off run, rerun by hand with the changed cell). In adc_sine at tt the error read while the outputs are shorted rose instead, from 4.5 to 5.9 mV to 5.4 to 6.6 mV on stages 3 to 6 (first 1.1 us of the sign-off deck with the changed cell, stopped there), so the change was not kept. The error during the short is not the static error that the dummy trims. This is still open.
 
 Node ranges at tt
 -----------------
