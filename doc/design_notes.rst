@@ -47,7 +47,9 @@ The converter decks first started only the CMFB nodes at their tt level (0.85 V)
 
 The output common mode of ota_main depends on the residue swing, by about 20 mV at the end of the amplify phase for a 0.3 V residue at tt (startup bench with a DC input), and the CMFB does not remove it while the outputs are shorted.
 
-One attempt to lower it widened the dummy switch on the CMFB node of ota_small from 1.5 to 2 um. In the start-up bench the static error of ota_small then fell from 3.8 to -2.1 mV at tt and from 6.5 to -1.8 mV at ff_hot (the start-up deck of the sign-off run, rerun by hand with the changed cell). In adc_sine at tt the error read while the outputs are shorted rose instead, from 4.5 to 5.9 mV to 5.4 to 6.6 mV on stages 3 to 6 (first 1.1 us of the sign-off deck with the changed cell, stopped there), so the change was not kept. The error during the short is not the static error that the dummy trims. This is still open.
+One attempt to lower it widened the dummy switch on the CMFB node of ota_small from 1.5 to 2 um. In the start-up bench the static error of ota_small then fell from 3.8 to -2.1 mV at tt and from 6.5 to -1.8 mV at ff_hot (the start-up deck of the sign-off run, rerun by hand with the changed cell). In adc_sine at tt the error read while the outputs are shorted rose instead, from 4.5 to 5.9 mV to 5.4 to 6.6 mV on stages 3 to 6 (first 1.1 us of the sign-off deck with the changed cell, stopped there), so the change was not kept. The error during the short is not the static error that the dummy trims.
+
+The start-up deck at tt with a DC differential input, rerun by hand, shows where it comes from. With a zero input the output common mode of ota_main is 1.6 mV above VCM at the end of the amplify phase and 8.1 mV above it at the end of the short, so the short and the CMFB switching add about 6 mV. With 0.2 V a side at the input (a 0.3 V residue) it is 20 mV above VCM at the end of the amplify phase and 22 mV at the end of the short, so the common-mode shift that the residue swing causes is not removed before the next amplify phase. ota_small behaves the same way at a third of the size (2.5 mV at zero input, 7.9 mV with its input at the stage-1 residue). A lower error needs more common-mode loop gain at DC, or an output stage whose common mode moves less with the differential swing. This is still open.
 
 Node ranges at tt
 -----------------
