@@ -7,7 +7,6 @@ COSIM_LIB := $(COSIM_DIR)/correction_cosim.so
 RTL := rtl/correction_cosim.sv rtl/correction.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/strapipe8.sim.adc_sine/spec/adc_sine
-RECORD_ARGS := --first 1325.25e-9 --period 100e-9 --count 64 --signal-bin 23
 
 SIGNOFF_CORNER_tt := tt
 SIGNOFF_CORNER_ss := ss_cold
@@ -49,4 +48,4 @@ sim: $(COSIM_LIB)
 	signoff sim signoff/strapipe8.toml adc_sine --corner $(SIGNOFF_CORNER_$(CORNER)) --samples 0 \
 	  --at temp=$(TEMP) --at vdd=$(VDD) --at vddd=$(VDD)
 	@record=$$(ls -t $$(find $(SIM_DIR) -name adc_record.txt) | head -n 1); \
-	  python3 tools/adc_metrics.py $$record --vdd $(VDD) $(RECORD_ARGS) --codes
+	  python3 tools/adc_metrics.py $$record --timing $$(dirname $$record)/adc_timing.txt --vdd $(VDD) --codes

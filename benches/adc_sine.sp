@@ -5,6 +5,7 @@ STRAPIPE8 whole converter, 64-sample coherent sine at -1 dBFS
 .include $ROOT/cells/flash.spice
 .include $ROOT/cells/strapipe8.spice
 .include $ROOT/benches/converter.spice
+.include $ROOT/benches/sine_record.spice
 
 * analog supply
 vdda vdda_src 0 {vdd}

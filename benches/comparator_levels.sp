@@ -31,11 +31,11 @@ vevalb evalb_source 0 pulse({vddd} 0 2n 0.5n 0.5n 49.5n 100n)
 revalb evalb_source evalb 50
 
 * upper and lower comparators
-xupper inp inn refp refn eval evalb above_upper below_upper vddd vss comparator_quarter
-xlower inp inn refn refp eval evalb above_lower below_lower vddd vss comparator_quarter
+xupper inp inn refp refn eval above_upper below_upper vddd vss comparator_quarter
+xlower inp inn refn refp eval above_lower below_lower vddd vss comparator_quarter
 
 * decode load, as in the stage; the amplify phase is taken as the evaluation phase
-xdecode above_upper above_lower below_lower eval evalb selp selpb selm selmb sel0 sel0b dhi dlo vddd vss digit_decode
+xdecode above_upper below_lower eval evalb selp selpb selm selmb sel0 sel0b dhi dlo vddd vss digit_decode
 
 * the stage-1 capacitor network on the same inputs, sampling while the comparators reset;
 * bench sources stand in for the amplifier's outputs and the summing-node level

@@ -1,12 +1,3 @@
-* record: 23 cycles in 64 samples at 10 MS/s, after a pre-roll of 8 cycles.
-* stage 1 samples on the falling CLK edges at 50.25 ns + k 100 ns. The post step
-* reads DOUT 475 ns after the first recorded edge (sample 8, 850.25 ns).
-.param fin=3.59375meg
-.param amplitude={0.5*10**(-1/20)}
-.param first_edge=850.25n
-.param first_sample={first_edge + 1.2n}
-.param phase={1.997 - 360*fin*first_sample}
-
 * digital supply and references through their real impedances
 vddd vddd_src 0 {vddd}
 rddd vddd_src vddd 0.5
@@ -18,12 +9,6 @@ vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 50
 ibias 0 ibias 20u
 ribias ibias 0 10meg
-
-* input, 100 ohm differential source
-vinp inp_src 0 sin(0.9 {amplitude/2} {fin} 0 0 {phase})
-rinp inp_src inp 50
-vinn inn_src 0 sin(0.9 {amplitude/2} {fin} 0 0 {phase + 180})
-rinn inn_src inn 50
 
 * clock and reset
 vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n 49.5n 100n)
@@ -63,60 +48,3 @@ adout [dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
 * klu takes a third less cpu time than sparse on the whole converter
 .options klu
 
-.control
-set num_threads=1
-tran 1n 7.7u
-rusage totiter traniter tranpoints tranaccepts tranrejects totcputime
-
-* output common mode of each ota around the first recorded sample. cm_error_mv is read while the
-* outputs are shorted, so it shows the cmfb state alone; cm_swing_error_mv is read at the end of the
-* amplify phase and includes the common-mode shift that the residue swing causes
-let cm1 = (v(xadc.r1p) + v(xadc.r1n))/2 - v(vcm)
-let cm2 = (v(xadc.r2p) + v(xadc.r2n))/2 - v(vcm)
-let cm3 = (v(xadc.r3p) + v(xadc.r3n))/2 - v(vcm)
-let cm4 = (v(xadc.r4p) + v(xadc.r4n))/2 - v(vcm)
-let cm5 = (v(xadc.r5p) + v(xadc.r5n))/2 - v(vcm)
-let cm6 = (v(xadc.r6p) + v(xadc.r6n))/2 - v(vcm)
-let odd_short = 849e-9
-let even_short = 899e-9
-let odd_amplify = 899e-9
-let even_amplify = 949e-9
-let errors = vector(6)
-let swing_errors = vector(6)
-meas tran error find cm1 at=$&odd_short
-let errors[0] = error
-meas tran error find cm2 at=$&even_short
-let errors[1] = error
-meas tran error find cm3 at=$&odd_short
-let errors[2] = error
-meas tran error find cm4 at=$&even_short
-let errors[3] = error
-meas tran error find cm5 at=$&odd_short
-let errors[4] = error
-meas tran error find cm6 at=$&even_short
-let errors[5] = error
-meas tran error find cm1 at=$&odd_amplify
-let swing_errors[0] = error
-meas tran error find cm2 at=$&even_amplify
-let swing_errors[1] = error
-meas tran error find cm3 at=$&odd_amplify
-let swing_errors[2] = error
-meas tran error find cm4 at=$&even_amplify
-let swing_errors[3] = error
-meas tran error find cm5 at=$&odd_amplify
-let swing_errors[4] = error
-meas tran error find cm6 at=$&even_amplify
-let swing_errors[5] = error
-let cm_error_mv = vecmax(abs(errors)) * 1000
-let cm_swing_error_mv = vecmax(abs(swing_errors)) * 1000
-echo "cm_error_mv = $&cm_error_mv"
-echo "cm_swing_error_mv = $&cm_swing_error_mv"
-
-* power over the record, both supplies
-let supply_power = -(i(vdda) * v(vdda_src) + i(vddd) * v(vddd_src))
-meas tran power avg supply_power from=850n to=7250n
-let power_mw = power * 1000
-echo "power_mw = $&power_mw"
-
-wrdata adc_record.txt v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14)
-.endc

@@ -102,8 +102,8 @@ cwnextn1 nextbotn1 vss 10f
 cwnextn2 nextbotn2 vss 10f
 
 * next stage comparators, in reset
-xupper outp outn refp refn vss vddd upper_above upper_below vddd vss comparator_quarter
-xlower outp outn refn refp vss vddd lower_above lower_below vddd vss comparator_quarter
+xupper outp outn refp refn vss upper_above upper_below vddd vss comparator_quarter
+xlower outp outn refn refp vss lower_above lower_below vddd vss comparator_quarter
 
 * operating point servos, bench only. the summing nodes and the cmfb node have no dc path while
 * the stage amplifies, so each gets its level through an inductor that is open at 10 hz and above.

@@ -1,4 +1,4 @@
-.subckt comparator_half INP INN REFP REFN EVAL EVALB ABOVE_N BELOW_N VDDD VSS
+.subckt comparator_half INP INN REFP REFN EVAL ABOVE_N BELOW_N VDDD VSS
 
 * triode input legs (Cho and Gray, A 10-bit, 20-MS/s, 35-mW Pipeline A/D Converter, section II.C)
 * each leg is a string of four 6/0.9 signal units beside one reference string of four 3/0.9 units, which sets the

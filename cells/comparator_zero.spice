@@ -1,4 +1,4 @@
-.subckt comparator_zero INP INN EVAL EVALB ABOVE_N BELOW_N VDDD VSS
+.subckt comparator_zero INP INN EVAL ABOVE_N BELOW_N VDDD VSS
 
 * triode input legs (Cho and Gray, A 10-bit, 20-MS/s, 35-mW Pipeline A/D Converter, section II.C)
 * each leg is a string of four 6/0.9 signal units and no reference, so the level is zero.

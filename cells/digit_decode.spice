@@ -1,4 +1,4 @@
-.subckt digit_decode HI_ABOVE_N LO_ABOVE_N LO_BELOW_N A AB SELP SELPB SELM SELMB SEL0 SEL0B DHI DLO VDDD VSS
+.subckt digit_decode HI_ABOVE_N LO_BELOW_N A AB SELP SELPB SELM SELMB SEL0 SEL0B DHI DLO VDDD VSS
 
 * plus: amplify and the upper comparator above
 xgpna SELP AB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,8 +29,12 @@ xizp SEL0 SEL0B VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * digits
 xdhn DHI HI_ABOVE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdhp DHI HI_ABOVE_N VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xdln DLO LO_ABOVE_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdlp DLO LO_ABOVE_N VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* the lower digit comes from the same output as selm and sel0, so a late lower comparator
+* gives a digit and a dac level that agree
+xdlbn dlb LO_BELOW_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdlbp dlb LO_BELOW_N VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdln DLO dlb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdlp DLO dlb VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * estimated wire loads
 cwselp SELP VSS 5f

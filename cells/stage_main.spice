@@ -11,7 +11,7 @@ xmdac VINP VINN VOUTP VOUTN xp xn REFP REFN VCM VCMI s sb se a ab selp selpb sel
 xota xn xp VOUTP VOUTN VCM VBP VBN s sb a ab sh shb VDDA VSS ota_main
 
 * sub-converter, levels at +vref/4 and -vref/4
-xhi VINP VINN REFP REFN sb s hi_above_n hi_below_n VDDD VSS comparator_quarter
-xlo VINP VINN REFN REFP sb s lo_above_n lo_below_n VDDD VSS comparator_quarter
-xdec hi_above_n lo_above_n lo_below_n a ab selp selpb selm selmb sel0 sel0b DHI DLO VDDD VSS digit_decode
+xhi VINP VINN REFP REFN sb hi_above_n hi_below_n VDDD VSS comparator_quarter
+xlo VINP VINN REFN REFP sb lo_above_n lo_below_n VDDD VSS comparator_quarter
+xdec hi_above_n lo_below_n a ab selp selpb selm selmb sel0 sel0b DHI DLO VDDD VSS digit_decode
 .ends

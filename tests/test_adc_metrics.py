@@ -151,6 +151,12 @@ def write_record(path, codes, digits, vdd=1.8, period=100e-9, start=0.0, single_
             handle.write(" ".join(f"{word: .8e}" for word in words) + " \n")
 
 
+def write_timing(path, first, count=64, repeat=0, **extra):
+    entries = {"first": first, "period": 100e-9, "count": count, "signal_bin": 23, "repeat": repeat, **extra}
+    path.write_text("".join(f"{name} {value!r}\n" for name, value in entries.items()))
+    return str(path)
+
+
 def digit_pattern(rows, toggling):
     digits = np.zeros((rows, 15), dtype=int)
     for index in toggling:
@@ -166,8 +172,8 @@ def test_command_line_on_a_record(tmp_path, capsys, single_scale):
     write_record(record, np.concatenate([np.zeros(6, dtype=int), codes]),
                  digit_pattern(6 + SAMPLES, [1, 4, 12, 14]), single_scale=single_scale)
 
-    status = adc_metrics.main([str(record), "--vdd", "1.8", "--first", "650e-9", "--period", "100e-9",
-                               "--count", "64", "--signal-bin", "23", "--spur-bins", "5", "16", "--codes"])
+    timing = write_timing(tmp_path / "timing.txt", 650e-9)
+    status = adc_metrics.main([str(record), "--vdd", "1.8", "--timing", timing, "--spur-bins", "5", "16", "--codes"])
     output = capsys.readouterr().out.splitlines()
     lines = dict(line.split(" = ") for line in output if " = " in line)
     assert status == 0
@@ -186,8 +192,8 @@ def run_failing(capsys, arguments):
 
 
 def test_missing_file_fails(tmp_path, capsys):
-    message = run_failing(capsys, [str(tmp_path / "absent.txt"), "--vdd", "1.8", "--first", "0",
-                                   "--period", "1e-7", "--count", "64", "--signal-bin", "23"])
+    timing = write_timing(tmp_path / "timing.txt", 0.0)
+    message = run_failing(capsys, [str(tmp_path / "absent.txt"), "--vdd", "1.8", "--timing", timing])
     assert "cannot read" in message and "absent.txt" in message
 
 
@@ -197,8 +203,8 @@ def test_garbled_line_fails(tmp_path, capsys):
     lines = record.read_text().splitlines()
     lines[30] = lines[30].replace("e-", "x-", 1)
     record.write_text("\n".join(lines) + "\n")
-    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--first", "50e-9",
-                                   "--period", "1e-7", "--count", "64", "--signal-bin", "23"])
+    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--timing",
+                                   write_timing(tmp_path / "timing.txt", 50e-9)])
     assert "line 31" in message
 
 
@@ -208,26 +214,76 @@ def test_short_line_fails(tmp_path, capsys):
     lines = record.read_text().splitlines()
     lines[10] = " ".join(lines[10].split()[:-2])
     record.write_text("\n".join(lines) + "\n")
-    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--first", "50e-9",
-                                   "--period", "1e-7", "--count", "64", "--signal-bin", "23"])
+    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--timing",
+                                   write_timing(tmp_path / "timing.txt", 50e-9)])
     assert "line 11" in message and "columns" in message
 
 
 def test_too_few_samples_fails(tmp_path, capsys):
     record = tmp_path / "adc_sine.txt"
     write_record(record, np.full(40, 100), digit_pattern(40, []))
-    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--first", "50e-9",
-                                   "--period", "1e-7", "--count", "64", "--signal-bin", "23"])
+    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--timing",
+                                   write_timing(tmp_path / "timing.txt", 50e-9)])
     assert "too few samples" in message
 
-    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--first", "50e-9",
-                                   "--period", "1e-7", "--count", "32", "--signal-bin", "23"])
+    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--timing",
+                                   write_timing(tmp_path / "timing.txt", 50e-9, count=32)])
     assert "too few samples" in message
 
 
 def test_sample_on_a_switching_bit_fails(tmp_path, capsys):
     record = tmp_path / "adc_sine.txt"
     write_record(record, np.arange(70), digit_pattern(70, []))
-    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--first", "97.5e-9",
-                                   "--period", "1e-7", "--count", "64", "--signal-bin", "23"])
+    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--timing",
+                                   write_timing(tmp_path / "timing.txt", 97.5e-9)])
     assert "between logic levels" in message
+
+
+# ideal figure and record repeat
+
+def test_ideal_figure_and_loss_at_the_sampling_phase(tmp_path, capsys):
+    # the record is the ideal quantizer sampled at another phase, so the loss is the difference of the two phases
+    codes = adc_metrics.ideal_codes(0.9).astype(int)
+    record = tmp_path / "adc_sine.txt"
+    write_record(record, np.concatenate([np.zeros(6, dtype=int), codes]), digit_pattern(6 + SAMPLES, []))
+    timing = write_timing(tmp_path / "timing.txt", 650e-9, sample_phase=0.4, level_dbfs=-1.0)
+
+    assert adc_metrics.main([str(record), "--vdd", "1.8", "--timing", timing]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    ideal = float(adc_metrics.ideal_sndr_curve(0.4))
+    measured = adc_metrics.sndr_db(codes, CYCLES)
+    assert ideal != pytest.approx(measured, abs=0.05)
+    assert float(lines["ideal_sndr_db"]) == pytest.approx(ideal, abs=1e-3)
+    assert float(lines["sndr_loss_db"]) == pytest.approx(ideal - measured, abs=2e-3)
+
+
+@pytest.mark.parametrize("changed", [[], [1], [0, 3]])
+def test_record_repeat_counts_the_codes_that_differ(tmp_path, capsys, changed):
+    codes = adc_metrics.ideal_codes(0.4).astype(int)
+    tail = codes[:4].copy()
+    tail[changed] += 1
+    record = tmp_path / "adc_sine.txt"
+    write_record(record, np.concatenate([np.zeros(6, dtype=int), codes, tail]), digit_pattern(10 + SAMPLES, []))
+    timing = write_timing(tmp_path / "timing.txt", 650e-9, repeat=4)
+
+    assert adc_metrics.main([str(record), "--vdd", "1.8", "--timing", timing]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert int(lines["record_repeat_codes"]) == len(changed)
+    assert float(lines["sndr_db"]) == pytest.approx(adc_metrics.sndr_db(codes, CYCLES), abs=1e-3)
+
+
+def test_garbled_timing_fails(tmp_path, capsys):
+    record = tmp_path / "adc_sine.txt"
+    write_record(record, np.full(70, 100), digit_pattern(70, []))
+    timing = tmp_path / "timing.txt"
+    timing.write_text("first 50e-9\nperiod 1e-7\ncount sixty-four\nsignal_bin 23\n")
+    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--timing", str(timing)])
+    assert "line 3" in message
+
+    timing.write_text("first 50e-9\nperiod 1e-7\nsignal_bin 23\n")
+    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--timing", str(timing)])
+    assert "lacks count" in message
+
+    timing.write_text("first 50e-9\nperiod 1e-7\ncount 64\nsignal_bin 23\nsample_phase 0.4\n")
+    message = run_failing(capsys, [str(record), "--vdd", "1.8", "--timing", str(timing)])
+    assert "level_dbfs" in message

@@ -184,15 +184,55 @@ def toggling_digits(time, digits, vdd, start, stop):
     return [index for index in range(digits.shape[1]) if high[:, index].any() and not high[:, index].all()]
 
 
+TIMING_KEYS = {"first", "period", "count", "signal_bin", "repeat", "sample_phase", "level_dbfs"}
+TIMING_REQUIRED = ("first", "period", "count", "signal_bin")
+
+
+def read_timing(path):
+    """Record timing written by the converter deck, one 'name value' pair a line."""
+    try:
+        handle = open(path)
+    except OSError as error:
+        raise MetricsError(f"cannot read {path}: {error.strerror}") from None
+
+    timing = {}
+    with handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2 or words[0] not in TIMING_KEYS:
+                raise MetricsError(f"{path}, line {number}: not a timing entry: {line.strip()[:80]!r}")
+            try:
+                timing[words[0]] = float(words[1])
+            except ValueError:
+                raise MetricsError(f"{path}, line {number}: {words[1]!r} is not a number") from None
+    missing = [key for key in TIMING_REQUIRED if key not in timing]
+    if missing:
+        raise MetricsError(f"{path} lacks {', '.join(missing)}")
+    if timing["period"] <= 0:
+        raise MetricsError(f"{path}: the period must be positive")
+    for key in ("count", "signal_bin", "repeat"):
+        if key in timing and (timing[key] != int(timing[key]) or timing[key] < 0):
+            raise MetricsError(f"{path}: {key} must be a whole number")
+    if ("sample_phase" in timing) != ("level_dbfs" in timing):
+        raise MetricsError(f"{path}: the ideal figure needs both sample_phase and level_dbfs")
+    return timing
+
+
+def repeat_misses(codes, count, repeat):
+    """How many of the first codes differ from the codes one record later."""
+    return int(np.count_nonzero(codes[:repeat] != codes[count:count + repeat]))
+
+
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         description="SNDR, spur level and digit activity from an ngspice wrdata record of DOUT[7:0] and D[14:0]")
     parser.add_argument("record", help="wrdata file: DOUT bits 0 to 7, then D digits 0 to 14")
+    parser.add_argument("--timing", required=True,
+                        help="record timing from the deck: first read instant, period, count, signal bin, "
+                             "repeated samples, and the input phase at the sampling instant")
     parser.add_argument("--vdd", type=float, required=True, help="logic supply (V); a bit is 1 above half of it")
-    parser.add_argument("--first", type=float, required=True, help="first sample instant (s)")
-    parser.add_argument("--period", type=float, required=True, help="sample period (s)")
-    parser.add_argument("--count", type=int, required=True, help="number of samples")
-    parser.add_argument("--signal-bin", type=int, required=True, help="FFT bin of the coherent sine")
     parser.add_argument("--spur-bins", type=int, nargs="+", help="bins whose largest is printed as spur_dbfs")
     parser.add_argument("--codes", action="store_true", help="also list every code of the record")
     return parser.parse_args(argv)
@@ -201,30 +241,45 @@ def parse_arguments(argv):
 def main(argv=None):
     arguments = parse_arguments(argv)
     try:
-        if arguments.vdd <= 0 or arguments.period <= 0:
-            raise MetricsError("--vdd and --period must be positive")
-        if arguments.count < 2 * arguments.signal_bin + 1:
-            raise MetricsError(f"too few samples: {arguments.count} samples cannot hold bin {arguments.signal_bin}")
+        if arguments.vdd <= 0:
+            raise MetricsError("--vdd must be positive")
+        timing = read_timing(arguments.timing)
+        count, signal_bin = int(timing["count"]), int(timing["signal_bin"])
+        repeat = int(timing.get("repeat", 0))
+        if count < 2 * signal_bin + 1:
+            raise MetricsError(f"too few samples: {count} samples cannot hold bin {signal_bin}")
+        if repeat > count:
+            raise MetricsError(f"{repeat} repeated samples is more than the record of {count}")
 
         time, values = read_wrdata(arguments.record, DOUT_BITS + RAW_DIGITS)
         bits, digits = values[:, :DOUT_BITS], values[:, DOUT_BITS:]
-        instants = arguments.first + arguments.period * np.arange(arguments.count)
-        codes = check_codes(sample_codes(time, bits, arguments.vdd, instants)).astype(int)
+        instants = timing["first"] + timing["period"] * np.arange(count + repeat)
+        every_code = check_codes(sample_codes(time, bits, arguments.vdd, instants)).astype(int)
+        codes = every_code[:count]
 
-        sndr = sndr_db(codes, arguments.signal_bin)
-        signal = level_dbfs(codes, [arguments.signal_bin])
+        sndr = sndr_db(codes, signal_bin)
+        signal = level_dbfs(codes, [signal_bin])
         spur = level_dbfs(codes, arguments.spur_bins) if arguments.spur_bins else None
+        ideal = None
+        if "sample_phase" in timing:
+            ideal = float(ideal_sndr_curve(timing["sample_phase"], count, signal_bin, timing["level_dbfs"]))
 
         # the codes leave the logic about 5 clock periods after their digits
-        toggling = toggling_digits(time, digits, arguments.vdd, instants[0] - 5 * arguments.period, instants[-1])
+        toggling = toggling_digits(time, digits, arguments.vdd, instants[0] - 5 * timing["period"],
+                                   instants[count - 1])
     except MetricsError as error:
         print(f"adc_metrics: {error}", file=sys.stderr)
         return 1
 
     print(f"sndr_db = {sndr:.3f}")
     print(f"signal_dbfs = {signal:.3f}")
+    if ideal is not None:
+        print(f"ideal_sndr_db = {ideal:.3f}")
+        print(f"sndr_loss_db = {ideal - sndr:.3f}")
     if spur is not None:
         print(f"spur_dbfs = {spur:.3f}")
+    if repeat:
+        print(f"record_repeat_codes = {repeat_misses(every_code, count, repeat)}")
     if arguments.codes:
         print("codes: " + " ".join(str(code) for code in codes))
     print(f"code_min = {codes.min()}")
