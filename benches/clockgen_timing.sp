@@ -60,11 +60,16 @@ meas tran clock_rise when v(clk)=$&half rise=3
 meas tran p2e_fall when v(p2e)=$&half fall=3
 meas tran p2_fall when v(p2)=$&half fall=3
 meas tran p1_rise when v(p1)=$&half rise=3
+meas tran p1e_rise when v(p1e)=$&half rise=3
+meas tran p2e_rise when v(p2e)=$&half rise=2
 meas tran p1s_rise when v(p1s)=$&half rise=3
 meas tran p2s_rise when v(p2s)=$&half rise=2
 meas tran edge trig v(p1a) val=$&low rise=3 targ v(p1a) val=$&high rise=3
 
 let early_lead_ns = min((p1_fall - p1e_fall), (p2_fall - p2e_fall)) * 1e9
+
+* an early phase closes its summing-node switch only once the stage's amplify phase has ended
+let early_rise_gap_ns = min((p1e_rise - p2_fall), (p2e_rise - p1_fall)) * 1e9
 let gap_12_ns = (p2_rise - p1_fall) * 1e9
 let gap_21_ns = (p1_rise - p2_fall) * 1e9
 let p1_fall_ns = (p1_fall - clock_fall) * 1e9
@@ -76,6 +81,7 @@ let short_delay_ns = min((p1s_rise - p1_rise), (p2s_rise - p2_rise)) * 1e9
 let short_after_fire_ns = min((p1s_rise - p2_fall), (p2s_rise - p1_fall)) * 1e9
 let edge_ns = edge * 1e9
 echo "early_lead_ns = $&early_lead_ns"
+echo "early_rise_gap_ns = $&early_rise_gap_ns"
 echo "gap_12_ns = $&gap_12_ns"
 echo "gap_21_ns = $&gap_21_ns"
 echo "p1_fall_ns = $&p1_fall_ns"

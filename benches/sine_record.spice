@@ -49,7 +49,7 @@ rusage totiter traniter tranpoints tranaccepts tranrejects totcputime
 let search_from = first_edge - 5e-9
 let half_supply = logic_supply / 2
 meas tran instant when v(xadc.xs1.se)=$&half_supply fall=1 from=$&search_from
-let instant_ns = (instant - first_edge + 0.25e-9) * 1e9
+let instant_ns = (instant - first_edge) * 1e9
 echo "instant_ns = $&instant_ns"
 let sample_phase = 2 * pi * fin * instant + phase * pi / 180
 
