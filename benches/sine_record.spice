@@ -38,9 +38,9 @@ rinn inn_src inn 50
 .control
 set num_threads=1
 
-* any xspice instance forces trtol to 1, which triples the time points; the convergence study in
-* the design notes puts it back to 7
-set xtrtol=7
+* any xspice instance forces trtol to 1, which triples the time points. 10 keeps the codes of a
+* trtol 1, reltol 1e-4 reference within 1 lsb at tt and ss_cold (design notes, convergence study)
+set xtrtol=10
 let stop = first_edge + read_delay + (samples + repeats) * period + 25e-9
 tran 1n $&stop
 rusage totiter traniter tranpoints tranaccepts tranrejects totcputime

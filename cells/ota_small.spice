@@ -53,6 +53,10 @@ xs2tnn topn PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.4
 xshortn OUTP SH OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xshortp OUTP SHB OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* first-stage short while the stage samples, so the input pair's drains start every amplify phase
+* from one level and their gate-drain charge keeps no memory of the last residue
+xshortfirst xp SH xn VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * estimated wire loads, mim bottom plates included
 cwxp xp VSS 5f
 cwxn xn VSS 5f

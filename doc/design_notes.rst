@@ -11,7 +11,16 @@ The first comparator latch reset its outputs low and fed its cross-coupled PMOS 
 Comparator decision time
 ------------------------
 
-The comparator decides in 5.3 to 6.8 ns for 5 mV of overdrive, against 3 ns in the plan. The latch devices are large to hold the offset sigma near 5 mV, and both latch nodes fall together to about 0.75 V before they separate. A strong PMOS pair decided faster but multiplied its threshold mismatch into the input about 40 times. The late digit switches the DAC after the amplify phase has started, so inputs near a decision level settle from a larger step. At tt this costs about 1.8 mV of the 2 mV residue budget (residue_settle, `signoff sim signoff/strapipe8.toml residue_settle --corner tt --samples 0`). The decision time is still open.
+The comparator decides in 5.3 to 6.8 ns for 5 mV of overdrive, against 3 ns in the plan. The latch devices are large to hold the offset sigma near 5 mV, and both latch nodes fall together to about 0.75 V before they separate. A strong PMOS pair decided faster but multiplied its threshold mismatch into the input about 40 times. The late digit switches the DAC after the amplify phase has started, so inputs near a decision level settle from a larger step. The stage-1 residue has nevertheless settled to within 0.03 mV from 20 ns to 45 ns after P2 rises at tt, so the decision time does not set the residue error (see the next note).
+
+Residue error with memory of the last residue
+---------------------------------------------
+
+residue_settle compares the stage-1 residue 40 ns into the amplify phase with a reference run whose clock period is ten times longer. With the first cut it read 1.73 mV at tt, against 2 mV (`signoff sim signoff/strapipe8.toml residue_settle --corner tt --samples 0`). Three attempts and the diagnosis that followed them are recorded here.
+
+1. ota_main with 1.33 times the current in every branch (gain 71.1 dB, phase margin 76 degrees, unity-gain frequency 56 MHz in ota_main_loop at tt) gave 1.98 mV at tt. The change was reverted.
+2. The bench rerun by hand at tt with reltol 1e-4 gave 1.72 mV, and with reltol 1e-4 and a 0.2 ns maximum step in both runs 1.73 mV, so the figure is not numerical. Inputs applied 45 ns instead of 10 ns after the edge before their sampling phase gave 1.72 mV, so the input's own timing is not the cause either.
+3. The residue of the fast run was constant to 0.03 mV from 20 to 45 ns after P2 rises, and that of the reference run from 20 to 450 ns, yet the two differed by up to 1.7 mV. The error fits -0.15 % of the present input plus 0.19 % of the previous one, so it is memory. Read at the instant the summing nodes open, the differential output of the first amplifier stage was 0.12 to 0.16 V with the sign of the previous residue in the fast run, against 0.3 mV in the reference run. With the outputs shorted while the stage samples, the first-stage outputs are left floating behind the Miller capacitors and decay over hundreds of nanoseconds. Their level couples into the summing-node charge through the input pair's gate-drain capacitance, so the charge changes by about 1.5 mV of residue between sampling and amplifying. A small NMOS switch now shorts the first-stage outputs together on SH in ota_main and ota_small, which resets them every cycle. residue_settle then reads 0.64 mV at tt (the bench rerun by hand with the changed ota_main).
 
 Comparator simulation cost
 --------------------------
@@ -39,6 +48,74 @@ Whole-converter simulation time
 A whole-converter run must cost at most 4 CPU-minutes at any corner. It does not. adc_sine at ff_hot took 10.7 CPU-minutes for its 77 clock cycles, 8.4 CPU-seconds a cycle, over 61,471 time points and 243,379 Newton iterations (`signoff sim signoff/strapipe8.toml adc_sine --corner ff_hot --samples 0`, one thread). At ss_cold it took 11.7 CPU-minutes. The converter holds 1,165 kit device instances (1,088 MOSFETs, 63 MIM capacitors and 14 poly resistors), counted from the subcircuit hierarchy.
 
 Any XSPICE event-driven instance in the deck roughly triples the number of time points, even one adc_bridge with a constant input and nothing behind it (2,480 against 861 time points over the first 0.3 us of adc_sine at tt). The correction logic must run in the transistor run through d_cosim, so the bridges stay. KLU instead of Sparse 1.3 cut the CPU time of the converter by 16 to 32 %, and merging the comparator strings cut the device count by a quarter. KLU made the short benches slower instead (residue_settle ran for over 15 CPU-minutes with it against 80 s without), so only the converter decks use it. The overrun stands in the pending list.
+
+Sampling instant of the SNDR record
+-----------------------------------
+
+Stage 1 samples when its local early phase falls, which opens the summing nodes. The 64-sample SNDR of an ideal 8-bit quantizer moves by up to 2.5 dB within 0.3 ns of the instant, so adc_sine and adc_ripple measure the instant in their own run, at half of VDDD on the early phase of stage 1, and print the ideal figure there (ideal_sndr_db) and the difference to the measured one (sndr_loss_db). The sine's phase is set for the tt instant at 2.0 degrees, where the ideal figure is 48.24 dB against a median of 48.90 dB over all phases and moves by 0.31 dB within 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Instant after the CLK edge
+     - ideal_sndr_db
+     - sndr_db
+   * - tt
+     - 0.48 ns
+     - 48.24
+     - 48.60
+   * - ss_cold
+     - 0.61 ns
+     - 49.90
+     - 48.07
+   * - ss_hot
+     - 0.59 ns
+     - 48.91
+     - 48.37
+   * - ff_hot
+     - 0.38 ns
+     - 48.54
+     - 49.40
+
+The figures come from `signoff sim signoff/strapipe8.toml adc_sine --corner C --samples 0` with the schematic cells before the first-stage short of the amplifiers was added. The SNDR at each corner therefore carries up to 1.7 dB of quantization luck against the tt instant, which the printed loss makes visible.
+
+Convergence study of the converter runs
+---------------------------------------
+
+Any XSPICE instance makes ngspice run with a truncation tolerance of 1, about three times the time points of the same deck without it, and `set xtrtol=N` before `tran` sets it back. The adc_sine deck of `signoff sim signoff/strapipe8.toml adc_sine --corner C --samples 0` was rerun by hand at tt and ss_cold with the settings below, each on one thread, and its 64 codes were compared with those of a reference run at trtol 1 and reltol 1e-4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - tt: CPU s, time points, codes off by 1 LSB, sndr_db
+     - ss_cold: CPU s, time points, codes off by 1 LSB, sndr_db
+   * - reference, trtol 1, reltol 1e-4
+     - 1388, 152,309, none, 48.55
+     - 1407, 154,222, none, 47.20
+   * - trtol 1
+     - 767, 68,151, 0, 48.55
+     - 704, 69,867, 0, 47.20
+   * - xtrtol 7
+     - 314, 23,684, 2, 48.60
+     - 274, 23,644, 4, 48.07
+   * - xtrtol 10
+     - 249, 19,497, 0, 48.55
+     - 285, 19,587, 4, 48.07
+   * - xtrtol 10, maximum step 5 ns
+     - 229, 15,403, 0, 48.55
+     - 297, 15,732, 4, 48.07
+   * - xtrtol 7, maximum step 2 ns
+     - 281, 20,806, 2, 48.60
+     - not run
+   * - xtrtol 7, bypass on
+     - 269, 23,690, 12, 48.94
+     - not run
+
+No code moved by more than 1 LSB in any run. The converter decks use xtrtol 10, the cheapest setting found whose codes stay within 1 LSB of the reference at no more than 4 of 64 samples at both corners. The numerical spread of sndr_db is then 0.9 dB at ss_cold, where four codes differ, and that of the measured sampling instant about 25 ps (0.629 ns in the reference, 0.652 ns with xtrtol 10). Device bypass moved 12 codes and was rejected.
+
+The CPU time of these runs, measured while up to eight simulations shared the machine, varies by about 10 % between repeats of one deck. Fewer time points did not lower it below about 230 s, because larger steps need more Newton iterations each, so the 4 CPU-minute budget of a converter run (240 s) is not reliably met. The run spans 81.5 clock cycles (8 of pre-roll, 64 recorded, 4 repeated, 4.75 of pipeline latency) at about 3.3 CPU-s a cycle.
 
 Common mode at the record start
 -------------------------------

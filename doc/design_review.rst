@@ -128,3 +128,53 @@ Second review
      - serious
      - adc_ripple reports the largest spur of bins 7, 9, 16, 25 and 32.
      - adc_ripple.
+
+Review of the first cut
+-----------------------
+
+The first whole converter was reviewed by reading its cells and benches and the sign-off run from a clean clone at all four corners on the schematic, with further runs of the sign-off decks and of the clock generator alone at three corners. SNDR recomputed from DOUT with an independent FFT agreed with sndr_db to 0.001 dB at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - ngspice forces the truncation tolerance to 1 whenever an XSPICE instance is present, which triples the time points of a converter run (64,773 against 22,387 at tt), so CI cost 183 CPU-minutes on the schematic alone.
+     - serious
+     - The converter decks set xtrtol back to 7 after a convergence study at tt and ss_cold against a tighter reference.
+     - The convergence study in the design notes, and the CPU time of every converter run printed in its log.
+   * - G2
+     - The record's phase assumed sampling 1.2 ns after the CLK edge, but stage 1 samples 0.37 to 0.63 ns after it, where the ideal 64-sample SNDR differs by up to 2.7 dB.
+     - serious
+     - adc_sine and adc_ripple measure the stage-1 sampling instant in their own run and print ideal_sndr_db there and sndr_loss_db beside sndr_db. The phase puts the ideal figure at the tt instant below the median.
+     - adc_sine and adc_ripple at every corner.
+   * - G3
+     - residue_settling is 1.64 to 1.72 mV against 2 mV on the schematic, with extraction still to add load.
+     - serious
+     - At most 1.5 mV at every corner on the schematic before drawing. The attempts are recorded in the design notes.
+     - residue_settle at every corner.
+   * - G4
+     - The record-start criterion, every OTA common mode within 5 mV, read a common mode that moves with the residue by up to 20 mV rather than the convergence of the loops.
+     - minor
+     - Convergence is judged by the record repeating: the first four codes must equal the codes 64 samples later.
+     - adc_sine prints record_repeat_codes and still prints cm_error_mv.
+   * - G5
+     - D[14] toggles only for inputs above about 0.992 of full scale, so a -1 dBFS sine cannot show it.
+     - minor
+     - A short over-range bench shows D[14], the codes 255 and 0 and the recovery after an over-range sample.
+     - adc_overrange at every corner, with the project's rows overrange_recovery, overrange_high_code and overrange_low_code.
+   * - G6
+     - DLO was taken from LO_ABOVE_N while SELM and SEL0 came from LO_BELOW_N, so a late lower comparator could give a digit and a DAC level that disagree, a 64-LSB error in stage 1.
+     - minor
+     - digit_decode takes the digit and the DAC selection from LO_BELOW_N alone. The unused latch output keeps its buffer as a load only.
+     - Reading of digit_decode. No bench forces a late lower comparator.
+   * - G7
+     - The early phases were checked against their main phase only on falling edges, and no row held the gap between an early phase rising and the other main phase falling.
+     - minor
+     - A project row holds each early phase rising at least 0.3 ns after the other main phase falls.
+     - clockgen_timing at every corner, row clock_early_rise_gap.

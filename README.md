@@ -48,7 +48,7 @@ The comparator figures rest on the kit's threshold mismatch alone, because its M
 | VSS | ground | one ground for both supplies, tied to the substrate |
 | INP, INN | input | analog input, 0.9 V common mode, 1 Vpp differential full scale |
 | REFP, REFN | input | 1.15 V and 0.65 V |
-| VCM | input | 0.9 V, output common mode of every OTA |
+| VCM | input | 0.9 V, output common mode of every OTA; the common mode of a stage output moves with its residue by up to about 20 mV at the end of the amplify phase |
 | IBIAS | input | 20 uA flowing into the pin |
 | CLK | input | 10 MHz sample clock, stage 1 samples on its falling edge |
 | RST_N | input | correction logic reset, active low |
