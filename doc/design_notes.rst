@@ -128,6 +128,21 @@ One attempt to lower it widened the dummy switch on the CMFB node of ota_small f
 
 The start-up deck at tt with a DC differential input, rerun by hand, shows where it comes from. With a zero input the output common mode of ota_main is 1.6 mV above VCM at the end of the amplify phase and 8.1 mV above it at the end of the short, so the short and the CMFB switching add about 6 mV. With 0.2 V a side at the input (a 0.3 V residue) it is 20 mV above VCM at the end of the amplify phase and 22 mV at the end of the short, so the common-mode shift that the residue swing causes is not removed before the next amplify phase. ota_small behaves the same way at a third of the size (2.5 mV at zero input, 7.9 mV with its input at the stage-1 residue). A lower error needs more common-mode loop gain at DC, or an output stage whose common mode moves less with the differential swing. This is still open.
 
+Sampling time constant of stage 1
+---------------------------------
+
+sampling_tau steps the input of stage 1 by 10 mV during its sampling phase and reads the 10 to 90 % time of the bottom plates over ln 9. With 4 um NMOS and 8 um PMOS transmission gates it read 0.12 ns at tt and 0.64 ns at ss_cold, against 0.5 ns (`signoff sim signoff/strapipe8.toml sampling_tau --corner C --samples 0 --schematic`). At ss_cold and 0.9 V both halves of each gate are weak. With the summing nodes tied to VCMI in a copy of the bench the gates alone gave 0.59 ns, and a wider summing-node switch made it worse (0.72 ns). The gates are now 6 um and 12 um, which gives 0.33 ns at ss_cold.
+
+Decision levels behind the real preceding stage
+-----------------------------------------------
+
+stage_levels drives stage 2 from stage 1 and the flash from stage 6, with the real clock generator, and searches each level over the preceding residue read at the following stage's sampling instant. Stage 2 sits within 5.4 mV of plus and minus Vref/4 at every corner. The outer flash levels sit 10 mV outside plus and minus Vref/2 at every corner, where the comparator alone is within 3.5 mV, because the stage-6 residue falls by 15 to 35 mV while the flash regenerates, after P1 opens the feedback switches and before P2S shorts the outputs. The figures are far inside the 50 mV of the project's rows (`signoff sim signoff/strapipe8.toml stage_levels --corner C --samples 0 --schematic`).
+
+Latch-node imbalance
+--------------------
+
+0.5 fF added to one latch node of comparator_quarter moves its upper level by 6.6 to 7.8 mV over the four corners, 13.9 mV for 1 fF at tt (`signoff sim signoff/strapipe8.toml comparator_imbalance --corner C --samples 0 --schematic`). To keep the layout's share of the level error near 1 mV, the two latch nodes must match within about 0.07 fF, which sets the mirror-symmetric latch and buffers of the drawn comparator.
+
 Node ranges at tt
 -----------------
 
