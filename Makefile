@@ -8,11 +8,27 @@ RTL := rtl/correction_cosim.sv rtl/correction.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_DIR := build/signoff/strapipe8.sim.adc_sine/spec/adc_sine
 
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := build/layout
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+
+# cells whose scripts read other cells' .mag from build/layout; they run after all the others,
+# in this order
+LAYOUT_ORDER ?=
+LAYOUT_LAST := $(filter $(LAYOUT_CELLS),$(LAYOUT_ORDER))
+LAYOUT_FIRST := $(filter-out $(LAYOUT_LAST),$(LAYOUT_CELLS))
+
+# configurations of kind analog, whether the kind is set in the file or in the one it includes
+ANALOG_CONFIGS := $(shell for config in $(CONFIGS); do \
+  included=$$(sed -n 's/^include *= *"\(.*\)"/\1/p' $$config); \
+  grep -qs '^kind *= *"analog"' $$config $$included && echo $$config; done)
+
 SIGNOFF_CORNER_tt := tt
 SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
 
-.PHONY: all cosim test test-logic test-python signoff sim
+.PHONY: all cosim test test-logic test-python signoff sim layout drc lvs pex
 
 all: cosim
 
@@ -35,7 +51,7 @@ test-logic: $(COSIM_LIB)
 test-python:
 	python3 -m pytest -q tests
 
-signoff: $(COSIM_LIB)
+signoff: $(COSIM_LIB) layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -49,3 +65,41 @@ sim: $(COSIM_LIB)
 	  --at temp=$(TEMP) --at vdd=$(VDD) --at vddd=$(VDD)
 	@record=$$(ls -t $$(find $(SIM_DIR) -name adc_record.txt) | head -n 1); \
 	  python3 tools/adc_metrics.py $$record --timing $$(dirname $$record)/adc_timing.txt --vdd $(VDD) --codes
+
+layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.mag)
+
+# every script runs each time. magic exits 0 when its script stops on an error, so the log is
+# searched and the .mag must be new.
+$(LAYOUT_DIR)/%.mag: layout/%.tcl FORCE
+	@mkdir -p $(LAYOUT_DIR)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(LAYOUT_DIR)/$*.log 2>&1
+	@! grep -q 'Error parsing' $(LAYOUT_DIR)/$*.log || { cat $(LAYOUT_DIR)/$*.log; echo "layout: $< failed"; exit 1; }
+	@test -s $@ || { echo "layout: $< wrote no $@"; exit 1; }
+
+$(foreach cell,$(LAYOUT_LAST),$(eval $(LAYOUT_DIR)/$(cell).mag: $(LAYOUT_FIRST:%=$(LAYOUT_DIR)/%.mag)))
+layout_chain = $(if $(word 2,$(1)),$(eval $(LAYOUT_DIR)/$(word 2,$(1)).mag: $(LAYOUT_DIR)/$(word 1,$(1)).mag)$(call layout_chain,$(wordlist 2,$(words $(1)),$(1))))
+$(call layout_chain,$(LAYOUT_LAST))
+
+FORCE:
+
+drc lvs: layout
+	@test -n "$(ANALOG_CONFIGS)" || { echo "$@: no configuration of kind analog in signoff/"; exit 1; }
+	@for config in $(ANALOG_CONFIGS); do \
+	  echo "signoff run $$config --only $@"; \
+	  signoff run $$config --only $@ || exit 1; \
+	done
+
+# the extracted cells enter the converter through the layout keys of signoff/strapipe8.toml
+pex: $(COSIM_LIB) layout
+	@test -n "$(ANALOG_CONFIGS)" || { echo "pex: no configuration of kind analog in signoff/"; exit 1; }
+	@for config in $(ANALOG_CONFIGS); do \
+	  echo "signoff extract $$config"; \
+	  signoff extract $$config || exit 1; \
+	done
+	@mkdir -p build
+	signoff sim signoff/strapipe8.toml adc_sine --corner tt --samples 0 >build/pex_adc_sine.log 2>&1; \
+	  status=$$?; cat build/pex_adc_sine.log; test $$status -eq 0
+	@sndr=$$(sed -n 's/.*[ ,]sndr_db=\([-+.0-9e]*\).*/\1/p' build/pex_adc_sine.log | head -n 1); \
+	  test -n "$$sndr" || { echo "pex: adc_sine printed no SNDR"; exit 1; }; \
+	  echo "SNDR at tt with the extracted cells: $$sndr dB"

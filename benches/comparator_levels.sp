@@ -47,12 +47,24 @@ vvcmi vcmi_source 0 0.5
 rvcmi vcmi_source vcmi 50
 xmdac inp inn outp outn xp xn refp refn vcm vcmi evalb eval evalb eval evalb selp selpb selm selmb sel0 sel0b vdda vss mdac_main
 
+* the extracted comparator renumbers its devices, so the threshold of the top reference unit of
+* each string held at 0.65 V is read from a replica driven by copies of that unit's terminal
+* voltages. the replica draws its own mismatch, which moves the margin by a few mV.
+eupper_drain upper_drain 0 xupper.leg_p 0 1
+eupper_source upper_source 0 xupper.reference_p_1 0 1
+eupper_gate upper_gate 0 refn 0 1
+xupper_replica upper_drain upper_gate upper_source vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as=0.2175 pd=3.58 ps=1.79
+elower_drain lower_drain 0 xlower.leg_n 0 1
+elower_source lower_source 0 xlower.reference_n_1 0 1
+elower_gate lower_gate 0 refn 0 1
+xlower_replica lower_drain lower_gate lower_source vss sky130_fd_pr__nfet_03v3_nvt w=1.5 l=0.9 ad=0.435 as=0.2175 pd=3.58 ps=1.79
+
 .control
 set num_threads=1
 option noinit
 save v(vddd) v(vss) v(eval) v(refn) v(above_upper) v(below_upper) v(above_lower) v(below_lower)
-save v(xupper.latch_p) v(xupper.latch_n) v(xupper.leg_p) @m.xupper.xreference_p_1.msky130_fd_pr__nfet_03v3_nvt[vth]
-save v(xlower.latch_p) v(xlower.latch_n) v(xlower.leg_n) @m.xlower.xreference_n_1.msky130_fd_pr__nfet_03v3_nvt[vth]
+save v(xupper.latch_p) v(xupper.latch_n) v(xupper.leg_p) @m.xupper_replica.msky130_fd_pr__nfet_03v3_nvt[vth]
+save v(xlower.latch_p) v(xlower.latch_n) v(xlower.leg_n) @m.xlower_replica.msky130_fd_pr__nfet_03v3_nvt[vth]
 
 * each transient opens a plot of its own, so the search state lives in one base plot
 * and every transient plot is read and then destroyed.
@@ -146,7 +158,7 @@ foreach side 1 -1
         meas tran steady min v(above_upper) from=$&start to=17n
       end
       let split = abs(v(xupper.latch_p) - v(xupper.latch_n))
-      let room = v(refn) - @m.xupper.xreference_p_1.msky130_fd_pr__nfet_03v3_nvt[vth] - v(xupper.leg_p)
+      let room = v(refn) - @m.xupper_replica.msky130_fd_pr__nfet_03v3_nvt[vth] - v(xupper.leg_p)
     else
       if $sense > 0
         meas tran finish when v(above_lower)=$&half fall=last
@@ -156,7 +168,7 @@ foreach side 1 -1
         meas tran steady min v(above_lower) from=$&start to=17n
       end
       let split = abs(v(xlower.latch_p) - v(xlower.latch_n))
-      let room = v(refn) - @m.xlower.xreference_n_1.msky130_fd_pr__nfet_03v3_nvt[vth] - v(xlower.leg_n)
+      let room = v(refn) - @m.xlower_replica.msky130_fd_pr__nfet_03v3_nvt[vth] - v(xlower.leg_n)
     end
     meas tran instant when split=0.1 rise=1
     let headroom = -1

@@ -54,10 +54,4 @@ xbuffer_n_1n buffer_n latch_n VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=
 xbuffer_n_2p BELOW_N buffer_n VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbuffer_n_2n BELOW_N buffer_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* estimated wire loads
-cwire_latch_p latch_p VSS 3f
-cwire_latch_n latch_n VSS 3f
-cwire_leg_p leg_p VSS 2f
-cwire_leg_n leg_n VSS 2f
-
 .ends comparator_quarter
