@@ -1,32 +1,33 @@
 .subckt ota_main INP INN OUTP OUTN VCM VBP VBN PH1 PH1B PH2 PH2B SH SHB VDDA VSS
+* junction areas and perimeters are those of the drawn fingers, which share their diffusions
 
 * input stage
-xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=300 l=2 ad=87 as=87 pd=600.58 ps=600.58  $ 300 ua, 15 pmos bias units
-xinp xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58  $ well on the source keeps the drain headroom at ff_hot
-xinn xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 m=60 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ 300 ua, 15 pmos bias units
+xinp xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=14.5 as=14.5 pd=102.9 ps=102.9  $ well on the source keeps the drain headroom at ff_hot
+xinn xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=100 l=1 ad=14.5 as=14.5 pd=102.9 ps=102.9
 
 * input stage loads, fixed part
-xloadp xp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 100 ua, ten fingers of the vbn diode
-xloadn xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadp xp VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.29 as=0.29 pd=2.29 ps=2.29  $ 100 ua, ten fingers of the vbn diode
+xloadn xn VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=10 ad=0.29 as=0.29 pd=2.29 ps=2.29
 
 * input stage loads, common-mode controlled part
-xtrimp xp ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 50 ua, l = 1 keeps the control pole fast
-xtrimn xn ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrimp xp ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.174 as=0.145 pd=1.548 ps=1.29  $ 50 ua, l = 1 keeps the control pole fast
+xtrimn xn ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=5 ad=0.174 as=0.145 pd=1.548 ps=1.29
 
 * common-mode control: cmfb steals current from the diode, which inverts the loop once more
-xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 m=3 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 60 ua, 3 pmos bias units
-xctrldiode ctrl ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 30 ua, same fingers as the trim devices
-xsteal ctrl cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 30 ua at cmfb = vbn
+xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 m=12 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ 60 ua, 3 pmos bias units
+xctrldiode ctrl ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 ad=0.193 as=0.193 pd=1.72 ps=1.72  $ 30 ua, same fingers as the trim devices
+xsteal ctrl cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.387 as=0.387 pd=3.053 ps=3.053  $ 30 ua at cmfb = vbn
 
 * output stage
-xdrivep OUTP xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58  $ lvt, low gate level for the pair's drain
-xdriven OUTN xn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-xsourcep OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=250 l=2 ad=72.5 as=72.5 pd=500.58 ps=500.58  $ 250 ua, 12.5 pmos bias units
-xsourcen OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=250 l=2 ad=72.5 as=72.5 pd=500.58 ps=500.58
+xdrivep OUTP xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=14.5 as=14.5 pd=102.9 ps=102.9  $ lvt, low gate level for the pair's drain
+xdriven OUTN xn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=14.5 as=14.5 pd=102.9 ps=102.9
+xsourcep OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 m=50 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ 250 ua, 12.5 pmos bias units
+xsourcen OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 m=50 ad=0.725 as=0.725 pd=5.29 ps=5.29
 
 * miller compensation
-xzerop xp millerp VSS sky130_fd_pr__res_high_po w=2 l=2  $ nulling resistor, about 520 ohm
-xzeron xn millern VSS sky130_fd_pr__res_high_po w=2 l=2
+xzerop xp millerp VSS sky130_fd_pr__res_high_po_2p85 l=3.12  $ nulling resistor, about 520 ohm, at 2.85 um because the kit draws this poly at fixed widths and 1.41 um cannot come down to 520 ohm
+xzeron xn millern VSS sky130_fd_pr__res_high_po_2p85 l=3.12
 xmillerp millerp OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pf
 xmillern millern OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

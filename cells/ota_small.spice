@@ -1,7 +1,7 @@
 .subckt ota_small INP INN OUTP OUTN VCM VBP VBN PH1 PH1B PH2 PH2B SH SHB VDDA VSS
 
 * input stage
-xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.58 ps=240.58  $ 120 ua, 6 pmos bias units
+xtail tail VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 m=24 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ 120 ua, 6 pmos bias units
 xinp xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ well on the source keeps the drain headroom at ff_hot
 xinn xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
@@ -14,15 +14,15 @@ xtrimp xp ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.
 xtrimn xn ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode control: cmfb steals current from the diode, which inverts the loop once more
-xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 20 ua, one pmos bias unit
+xctrlsrc ctrl VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 m=4 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ 20 ua, one pmos bias unit
 xctrldiode ctrl ctrl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 10 ua, same finger as the trim devices
 xsteal ctrl cmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 ua at cmfb = vbn
 
 * output stage
 xdrivep OUTP xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ lvt, low gate level for the pair's drain
 xdriven OUTN xn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsourcep OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  $ 100 ua, 5 pmos bias units
-xsourcen OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
+xsourcep OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 m=20 ad=0.725 as=0.725 pd=5.29 ps=5.29  $ 100 ua, 5 pmos bias units
+xsourcen OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 m=20 ad=0.725 as=0.725 pd=5.29 ps=5.29
 
 * miller compensation
 xzerop xp millerp VSS sky130_fd_pr__res_high_po w=1 l=5  $ nulling resistor, about 2 kohm
