@@ -107,6 +107,20 @@ lservon servon sumn 1e12
 bservocm servocm 0 v = max(0.3, min(1.5, 0.5 * (v(outp) + v(outn)) - v(vcm) + v(vbn)))
 lservocm servocm xdut.cmfb 1e12
 
+* saturation margins, read from replicas driven by copies of the pair's and the tail's terminal
+* voltages, because an extracted amplifier has its devices split into fingers and renumbered. one
+* finger stands for the tail, since its finger count does not move vds or vdsat
+ecopy_xp copy_xp 0 xdut.xp 0 1
+ecopy_xn copy_xn 0 xdut.xn 0 1
+ecopy_tail copy_tail 0 xdut.tail 0 1
+ecopy_sump copy_sump 0 sump 0 1
+ecopy_sumn copy_sumn 0 sumn 0 1
+ecopy_vbp copy_vbp 0 vbp 0 1
+ecopy_vdda copy_vdda 0 vdda_ota 0 1
+xinp_replica copy_xp copy_sump copy_tail copy_tail sky130_fd_pr__pfet_01v8_lvt w={wpair} l=1 ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58}
+xinn_replica copy_xn copy_sumn copy_tail copy_tail sky130_fd_pr__pfet_01v8_lvt w={wpair} l=1 ad={0.29*wpair} as={0.29*wpair} pd={2*wpair+0.58} ps={2*wpair+0.58}
+xtail_replica copy_tail copy_vbp copy_vdda copy_vdda sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 * common-mode loop probe, see the control block
 vforce force 0 dc 0 ac 0
 cforce force xdut.cmfb 1
@@ -127,8 +141,8 @@ foreach offset -0.1 0 0.1
   alterparam shift = $offset
   reset
   op
-  let pair_here = min(@m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xinp.msky130_fd_pr__pfet_01v8_lvt[vdsat], @m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xinn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let tail_here = @m.xdut.xtail.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xtail.msky130_fd_pr__pfet_01v8[vdsat]
+  let pair_here = min(@m.xinp_replica.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xinp_replica.msky130_fd_pr__pfet_01v8_lvt[vdsat], @m.xinn_replica.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xinn_replica.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  let tail_here = @m.xtail_replica.msky130_fd_pr__pfet_01v8[vds] - @m.xtail_replica.msky130_fd_pr__pfet_01v8[vdsat]
   let pair_worst = min(pair_here, $pair_margin)
   let tail_worst = min(tail_here, $tail_margin)
   set pair_margin = "$&pair_worst"

@@ -9,6 +9,9 @@ stage-1 amplifier in its amplify-phase loop at a feedback factor of 0.5
 * stage-1 switch and capacitor sizes, the next stage is stage 2 of the same sizes
 .param wn=4 wp=8 cunit=10 wreset=1
 
+* input pair width of the amplifier, for its saturation replica
+.param wpair=100
+
 xdut sump sumn outp outn vcm vbp vbn ph1 ph1b ph2 ph2b sh shb vdda_ota vss ota_main
 
 .include $ROOT/benches/ota_loop.spice

@@ -10,6 +10,13 @@ set nfet [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
     w 4 l 0.15 nf 1 topc 1 botc 0 guard 1 gtc 0 gbc 0 viagr 100]
 set pfet [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
     w 4 l 0.35 nf 2 topc 0 botc 1 guard 1 gtc 0 gbc 0 viagl 100]
+
+# sampling gates, two 3 um nmos fingers and three 4 um pmos fingers. the two nmos gates are
+# contacted at opposite ends, because l = 0.15 leaves no room for two poly pads side by side
+set nfet_sampling [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt \
+    w 3 l 0.15 nf 2 topc 1 botc 0 guard 1 gtc 0 gbc 0 viagr 100]
+set pfet_sampling [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt \
+    w 4 l 0.35 nf 3 topc 0 botc 1 guard 1 gtc 0 gbc 0 viagl 100]
 set reset [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
     w 1 l 0.15 nf 1 topc 1 botc 0 guard 1 viagl 100]
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 5 l 5 ccov +50]
@@ -103,38 +110,66 @@ set rows {
     xdznn  xdznp  VCM   VCM   SEL0 SEL0B bsn
 }
 set row_pitch 5.33
+
+# strips of the input and of the plate, relative to each device's centre. the sampling devices
+# are shifted so that their rings stay on the tap columns, and the shorter nmos is lowered so that
+# its ring overlaps the one below, because rings 0.245 um apart would break the tap spacing
+set plain [dict create ncell $nfet pcell $pfet dxn 0 dyn 0 dxp 0 \
+    nin {-0.22} nplate {0.22} ngate_end 0.145 pin {-0.64 0.64} pplate {0} pgate_end 0.475]
+set sampling [dict create ncell $nfet_sampling pcell $pfet_sampling dxn -0.26 dyn -0.345 dxp 0.32 \
+    nin {-0.48 0.48} nplate {0} ngate_end 0.385 pin {-0.96 0.32} pplate {-0.32 0.96} pgate_end 0.795]
+
 set y [expr {$yc + 4.5 * $row_pitch}]
 foreach {nname pname nin pin ngate pgate plate} $rows {
-    place $nfet $nname $xn $y
-    place $pfet $pname $xp $y
+    set kind [expr {$ngate eq "S" ? $sampling : $plain}]
+    set xnrow [expr {$xn + [dict get $kind dxn]}]
+    set xprow [expr {$xp + [dict get $kind dxp]}]
+    set ynrow [expr {$y + [dict get $kind dyn]}]
+    place [dict get $kind ncell] $nname $xnrow $ynrow
+    place [dict get $kind pcell] $pname $xprow $y
 
     set yin [expr {$y + 0.8}]
-    rect metal2 [expr {$busx($nin) - 0.2}] [expr {$yin - 0.16}] [expr {$xn - 0.09}] [expr {$yin + 0.16}]
-    via1 [expr {$xn - 0.22}] $yin
+    set strips [dict get $kind nin]
+    rect metal2 [expr {$busx($nin) - 0.2}] [expr {$yin - 0.16}] [expr {$xnrow + [lindex $strips end] + 0.13}] [expr {$yin + 0.16}]
+    foreach dx $strips {via1 [expr {$xnrow + $dx}] $yin}
     via2 $busx($nin) $yin
     tap $nin $yin
 
     set yin [expr {$y + 1.4}]
-    rect metal2 [expr {$busx($pin) - 0.2}] [expr {$yin - 0.16}] [expr {$xp + 0.77}] [expr {$yin + 0.16}]
-    via1 [expr {$xp - 0.64}] $yin
-    via1 [expr {$xp + 0.64}] $yin
+    set strips [dict get $kind pin]
+    rect metal2 [expr {$busx($pin) - 0.2}] [expr {$yin - 0.16}] [expr {$xprow + [lindex $strips end] + 0.13}] [expr {$yin + 0.16}]
+    foreach dx $strips {via1 [expr {$xprow + $dx}] $yin}
     via2 $busx($pin) $yin
     tap $pin $yin
 
     set yplate [expr {$y - 1.2}]
-    rect metal2 [expr {$xn + 0.09}] [expr {$yplate - 0.16}] [expr {$busx($plate) + 0.2}] [expr {$yplate + 0.16}]
-    via1 [expr {$xn + 0.22}] $yplate
-    via1 $xp $yplate
+    set strips [dict get $kind nplate]
+    rect metal2 [expr {$xnrow + [lindex $strips 0] - 0.13}] [expr {$yplate - 0.16}] [expr {$busx($plate) + 0.2}] [expr {$yplate + 0.16}]
+    foreach dx $strips {via1 [expr {$xnrow + $dx}] $yplate}
+    foreach dx [dict get $kind pplate] {via1 [expr {$xprow + $dx}] $yplate}
     via2 $busx($plate) $yplate
     tap $plate $yplate
 
     set ygate [expr {$y + 2.12}]
-    rect metal1 [expr {$busx($ngate) - 0.16}] [expr {$y + 2.005}] [expr {$xn + 0.145}] [expr {$y + 2.235}]
+    rect metal1 [expr {$busx($ngate) - 0.16}] [expr {$ygate - 0.115}] [expr {$xnrow + [dict get $kind ngate_end]}] [expr {$ygate + 0.115}]
     gate_to_bus $busx($ngate) $ygate
     tap $ngate $ygate
 
+    # the sampling nmos has a gate pad at either end: the upper one drops from the gate line, the
+    # lower one returns to the bus on metal2 below the plate line
+    if {$ngate eq "S"} {
+        rect metal1 [expr {$xnrow + 0.095}] [expr {$ynrow + 1.66}] [expr {$xnrow + 0.385}] $ygate
+        set ygate [expr {$ynrow - 1.775}]
+        set xpad [expr {$xnrow - 0.24}]
+        rect metal1 [expr {$xpad - 0.16}] [expr {$ygate - 0.13}] [expr {$xpad + 0.16}] [expr {$ygate + 0.13}]
+        rect metal2 [expr {$busx($ngate) - 0.185}] [expr {$ygate - 0.13}] [expr {$xpad + 0.16}] [expr {$ygate + 0.13}]
+        square via1 $xpad $ygate 0.13
+        via2 $busx($ngate) $ygate
+        tap $ngate $ygate
+    }
+
     set ygate [expr {$y - 2.14}]
-    rect metal1 [expr {$xp - 0.475}] [expr {$y - 2.255}] [expr {$busx($pgate) + 0.16}] [expr {$y - 2.025}]
+    rect metal1 [expr {$xprow - [dict get $kind pgate_end]}] [expr {$y - 2.255}] [expr {$busx($pgate) + 0.16}] [expr {$y - 2.025}]
     gate_to_bus $busx($pgate) $ygate
     tap $pgate $ygate
 
@@ -317,5 +352,5 @@ foreach port {VINP VINN VOUTP VOUTN XP XN REFP REFN VCM VCMI S SB SE A AB SELP S
     port make [incr index]
 }
 
-writeall force mdac_main $nfet $pfet $unit $reset
+writeall force mdac_main $nfet $pfet $nfet_sampling $pfet_sampling $unit $reset
 quit -noprompt

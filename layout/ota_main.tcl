@@ -110,6 +110,7 @@ set yswitch 27.0
 set ymiller 13.5
 set ysense 8.5
 set yswitched 17.5
+set yfirst 13.5
 
 # current sources, 5 um fingers of l = 2
 # the vbp diode in the bias cell must be drawn from the same finger, because at 5 um the kit's pfet
@@ -406,6 +407,24 @@ vwire m3 -3.4 21.6 $yshort
 via -3.4 21.6 via2
 vwire m2 -3.4 0 21.6 0.3
 set port_x(SHB) -3.4
+
+# first-stage short on the axis between the switched capacitors, gate on the sh track
+place nfet_01v8_lvt 0 $yfirst 0 w 1 l 0.15 nf 1 m 1 botc 0
+via 0 [expr {$yfirst + 0.62}] via1
+
+# its ring down to the ground rail in local interconnect, under the phase tracks
+vwire li 0 0.5 [expr {$yfirst - 1.13}] 0.3
+
+# its strips out to the xp and xn drops
+set ystrips [expr {$yfirst - 0.155}]
+foreach side {-1 1} {
+    set x [expr {$side * 12.0}]
+    hwire m1 $ystrips [expr {$side * 0.22}] $x 0.3
+    via $x $ystrips via1
+    vwire m2 $x $ystrips 34.2
+    via $x 34.2 via2
+    vwire m3 $x 34.2 34.9
+}
 
 # steal gate to cmfb
 via -9.5 [pad_y steal 0 1] via1 via2
