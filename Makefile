@@ -15,7 +15,7 @@ LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 
 # cells whose scripts read other cells' .mag from build/layout; they run after all the others,
 # in this order
-LAYOUT_ORDER ?=
+LAYOUT_ORDER ?= stage_core
 LAYOUT_LAST := $(filter $(LAYOUT_CELLS),$(LAYOUT_ORDER))
 LAYOUT_FIRST := $(filter-out $(LAYOUT_LAST),$(LAYOUT_CELLS))
 

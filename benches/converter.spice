@@ -39,8 +39,9 @@ adout [dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d]
 * the switched-capacitor cmfb nodes have no dc path. starting them at their tt level with every
 * ota output at vcm charges the sensing capacitors to their steady state, so the 8-cycle pre-roll
 * only has to remove the corner's own offset. without the output levels the outputs started near
-* the rail at ss_cold and were still 230 mV off at the first recorded sample.
-.ic v(xadc.xs1.xota.cmfb)=0.85 v(xadc.xs2.xota.cmfb)=0.85 v(xadc.xs3.xota.cmfb)=0.85
+* the rail at ss_cold and were still 230 mV off at the first recorded sample. stages 1 and 2 run
+* from the extracted core, whose nets keep their schematic path with underscores (xcore.xota_cmfb).
+.ic v(xadc.xs1.xcore.xota_cmfb)=0.85 v(xadc.xs2.xcore.xota_cmfb)=0.85 v(xadc.xs3.xota.cmfb)=0.85
 .ic v(xadc.xs4.xota.cmfb)=0.85 v(xadc.xs5.xota.cmfb)=0.85 v(xadc.xs6.xota.cmfb)=0.85
 .ic v(xadc.r1p)=0.9 v(xadc.r1n)=0.9 v(xadc.r2p)=0.9 v(xadc.r2n)=0.9 v(xadc.r3p)=0.9 v(xadc.r3n)=0.9
 .ic v(xadc.r4p)=0.9 v(xadc.r4n)=0.9 v(xadc.r5p)=0.9 v(xadc.r5n)=0.9 v(xadc.r6p)=0.9 v(xadc.r6n)=0.9

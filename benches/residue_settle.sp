@@ -48,8 +48,9 @@ xs3 r2p r2n r3p r3n refp refn vcm vcmi vbp vbn p1 p1e p2 p1s d4 d5 vdda vddd 0 s
 cload3p r3p 0 200f
 cload3n r3n 0 200f
 
-* the switched-capacitor cmfb nodes have no dc path; start them at their tt level
-.ic v(xs1.xota.cmfb)=0.85 v(xs2.xota.cmfb)=0.85 v(xs3.xota.cmfb)=0.85
+* the switched-capacitor cmfb nodes have no dc path; start them at their tt level.
+* stage_core is simulated from its flat extraction, where xota/cmfb is named xota_cmfb
+.ic v(xs1.xcore.xota_cmfb)=0.85 v(xs2.xcore.xota_cmfb)=0.85 v(xs3.xota.cmfb)=0.85
 
 .save v(r1p) v(r1n) v(p2) v(dhi) v(dlo) v(inp) v(inn) v(refp) v(refn) v(clk)
 

@@ -38,17 +38,17 @@ cloadp outp 0 200f
 cloadn outn 0 200f
 
 * the switched-capacitor cmfb node has no dc path
-.ic v(xstage.xota.cmfb)=0.85 v(outp)=0.9 v(outn)=0.9
+.ic v(xstage.xcore.xota_cmfb)=0.85 v(outp)=0.9 v(outn)=0.9
 
-.save v(xstage.xmdac.bsp) v(xstage.xmdac.bsn) v(xstage.xmdac.bfp) v(xstage.xmdac.bfn)
+.save v(xstage.xcore.xmdac_bsp) v(xstage.xcore.xmdac_bsn) v(xstage.xcore.xmdac_bfp) v(xstage.xcore.xmdac_bfn)
 
 .control
 set num_threads=1
 tran 0.1n 148n
 
 * 10 to 90 % of the differential bottom-plate step, on cs and on cf
-let plate_s = v(xstage.xmdac.bsp) - v(xstage.xmdac.bsn)
-let plate_f = v(xstage.xmdac.bfp) - v(xstage.xmdac.bfn)
+let plate_s = v(xstage.xcore.xmdac_bsp) - v(xstage.xcore.xmdac_bsn)
+let plate_f = v(xstage.xcore.xmdac_bfp) - v(xstage.xcore.xmdac_bfn)
 meas tran start_s find plate_s at=129.9n
 meas tran end_s find plate_s at=147n
 meas tran start_f find plate_f at=129.9n

@@ -119,7 +119,7 @@ e5n r5n_src vcm_src drive_sixth 0 -0.5
 r5n r5n_src r5n 50
 
 * the switched-capacitor cmfb nodes have no dc path
-.ic v(xs1.xota.cmfb)=0.85 v(xs2.xota.cmfb)=0.85 v(xs6.xota.cmfb)=0.85
+.ic v(xs1.xcore.xota_cmfb)=0.85 v(xs2.xcore.xota_cmfb)=0.85 v(xs6.xota.cmfb)=0.85
 .ic v(r1p)=0.9 v(r1n)=0.9 v(r2p)=0.9 v(r2n)=0.9 v(r6p)=0.9 v(r6n)=0.9
 .ic v(offset_upper)=0 v(offset_lower)=0 v(offset_high)=0 v(offset_mid)=0 v(offset_low)=0
 

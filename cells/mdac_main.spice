@@ -57,12 +57,4 @@ xdpn bsn SELP REFN VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 
 xdmn bsn SELMB REFP VDDA sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdznn bsn SEL0 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdznp bsn SEL0B VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=8.0 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* estimated wire loads, bottom plates included
-cwbsp bsp VSS 10.0f
-cwbsn bsn VSS 10.0f
-cwbfp bfp VSS 10.0f
-cwbfn bfn VSS 10.0f
-cwXP XP VSS 3f
-cwXN XN VSS 3f
 .ends

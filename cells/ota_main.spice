@@ -55,14 +55,7 @@ xs2tnn topn PH2 VBN VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.4
 xshortn OUTP SH OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshortp OUTP SHB OUTN VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* estimated wire loads, mim bottom plates included
-cwxp xp VSS 5f
-cwxn xn VSS 5f
-cwtail tail VSS 5f
-cwctrl ctrl VSS 3f
-cwcmfb cmfb VSS 3f
-cwoutp OUTP VSS 35f
-cwoutn OUTN VSS 35f
-cwbotp botp VSS 3f
-cwbotn botn VSS 3f
+* first-stage short while the stage samples, so the input pair's drains start every amplify phase
+* from one level and their gate-drain charge keeps no memory of the last residue
+xshortfirst xp SH xn VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

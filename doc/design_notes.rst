@@ -117,6 +117,11 @@ No code moved by more than 1 LSB in any run. The converter decks use xtrtol 10, 
 
 The CPU time of these runs, measured while up to eight simulations shared the machine, varies by about 10 % between repeats of one deck. Fewer time points did not lower it below about 230 s, because larger steps need more Newton iterations each, so the 4 CPU-minute budget of a converter run (240 s) is not reliably met. The run spans 81.5 clock cycles (8 of pre-roll, 64 recorded, 4 repeated, 4.75 of pipeline latency) at about 3.3 CPU-s a cycle.
 
+Cost of the extracted cells
+---------------------------
+
+With the stage-1 and stage-2 cores, ota_main and every comparator_quarter simulated from their extraction, adc_sine at tt took 715 CPU-s against 258 CPU-s for the same deck on the schematic, with the same 19,317 time points and 90,525 Newton iterations (`signoff sim signoff/strapipe8.toml adc_sine --corner tt --samples 0`, with and without `--schematic`, run side by side on one thread each). Each iteration costs 2.8 times as much, because the drawn cells are simulated finger by finger (a 300 um tail becomes 60 devices, each comparator leg 16 unit fingers and 4 dummies) and the extraction adds 903 capacitors. Simulating parallel fingers as one device with a multiplier would be exact for the nominal runs but would give every finger of a device one mismatch draw, which overstates the comparator offsets, so it was not done. A converter run therefore costs about three times the 4 CPU-minute budget, and the sixteen converter runs of the sign-off (adc_sine and adc_overrange at four corners, adc_ripple with two mismatch samples at four) take most of the CPU time of `make test`.
+
 Common mode at the record start
 -------------------------------
 
@@ -142,6 +147,34 @@ Latch-node imbalance
 --------------------
 
 0.5 fF added to one latch node of comparator_quarter moves its upper level by 6.6 to 7.8 mV over the four corners, 13.9 mV for 1 fF at tt (`signoff sim signoff/strapipe8.toml comparator_imbalance --corner C --samples 0 --schematic`). To keep the layout's share of the level error near 1 mV, the two latch nodes must match within about 0.07 fF, which sets the mirror-symmetric latch and buffers of the drawn comparator.
+
+Drawn comparator against its schematic
+--------------------------------------
+
+The drawn comparator_quarter is 30.2 by 35.9 um (1096 um2). Extraction gives latch_p 12.737 fF and latch_n 12.713 fF to everything, an imbalance of 0.024 fF, of which 5.90 fF is the coupling between the two. The leg nodes differ by 0.011 fF and the foot nodes by 0.001 fF. The first track order of the input array gave leg_p 0.95 fF more than leg_n and moved the level by -3.4 mV, so every leg jog now runs past both leg tracks and every signal track has the same length. A level moves by about 3.7 mV for 1 fF on a leg, 13 mV on a latch node and 50 mV between a latch node and EVAL, so wiring between the two sides still accounts for about 1.5 mV, most of it in the latch's cross-coupling, which cannot be drawn exactly mirror-symmetric.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+   * - comparator_unit upper level error at tt, ss_cold, ff_hot (mV)
+     - -2.19, -5.31, +0.31
+     - +0.31, -0.31, +0.31
+   * - comparator_levels upper and lower level error at tt without mismatch (mV)
+     - -2.66, +2.66
+     - +0.16, +2.97
+   * - decision time for 5 mV at tt, ss_cold, ss_hot, ff_hot (ns)
+     - 5.38, 5.24, 6.67, 5.81
+     - 5.96, 6.07, 7.51, 6.32
+
+The comparator_unit search resolves 0.6 mV. The decision time grows by 0.5 to 0.8 ns, mostly from the capacitance inside the devices (contacts to gates) at the latch nodes. Removing all latch wiring capacitance from the extracted netlist took ss_hot only from 7.54 to 7.07 ns. The output short still closes after the next stage's comparators have decided at every corner (7.3 ns against 6.3 ns at ff_hot, 11.1 ns against 7.5 ns at ss_hot). Figures from `signoff run signoff/comparator_quarter.toml` and `signoff sim signoff/strapipe8.toml comparator_levels --corner C --samples 0`, with and without `--schematic`.
+
+Phase of the supply ripple
+--------------------------
+
+adc_ripple puts a 50 mVpp square ripple of 2.5 MHz with 1 ns edges on VDDA. Its delay was swept over one clock period in steps of 12.5 ns at tt on the schematic (`signoff sim` of a scratch copy of the deck with `--schematic --at ripple_delay=0,12.5n,...,87.5n`). The largest spur of bins 7, 9, 16, 25 and 32 was -57.57 dBFS at seven delays and -57.11 dBFS at 50 ns, where sndr_db also fell from 48.95 to 48.78 dB, so adc_ripple runs at a delay of 50 ns. The spur barely moves with the delay, so the largest of those bins is mostly set by the converter's own distortion rather than by the ripple.
 
 Node ranges at tt
 -----------------
