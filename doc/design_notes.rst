@@ -20,7 +20,7 @@ residue_settle compares the stage-1 residue 40 ns into the amplify phase with a 
 
 1. ota_main with 1.33 times the current in every branch (gain 71.1 dB, phase margin 76 degrees, unity-gain frequency 56 MHz in ota_main_loop at tt) gave 1.98 mV at tt. The change was reverted.
 2. The bench rerun by hand at tt with reltol 1e-4 gave 1.72 mV, and with reltol 1e-4 and a 0.2 ns maximum step in both runs 1.73 mV, so the figure is not numerical. Inputs applied 45 ns instead of 10 ns after the edge before their sampling phase gave 1.72 mV, so the input's own timing is not the cause either.
-3. The residue of the fast run was constant to 0.03 mV from 20 to 45 ns after P2 rises, and that of the reference run from 20 to 450 ns, yet the two differed by up to 1.7 mV. The error fits -0.15 % of the present input plus 0.19 % of the previous one, so it is memory. Read at the instant the summing nodes open, the differential output of the first amplifier stage was 0.12 to 0.16 V with the sign of the previous residue in the fast run, against 0.3 mV in the reference run. With the outputs shorted while the stage samples, the first-stage outputs are left floating behind the Miller capacitors and decay over hundreds of nanoseconds. Their level couples into the summing-node charge through the input pair's gate-drain capacitance, so the charge changes by about 1.5 mV of residue between sampling and amplifying. A small NMOS switch now shorts the first-stage outputs together on SH in ota_main and ota_small, which resets them every cycle. residue_settle then reads 0.64 mV at tt (the bench rerun by hand with the changed ota_main).
+3. The residue of the fast run was constant to 0.03 mV from 20 to 45 ns after P2 rises, and that of the reference run from 20 to 450 ns, yet the two differed by up to 1.7 mV. The error fits -0.15 % of the present input plus 0.19 % of the previous one, so it is memory. Read at the instant the summing nodes open, the differential output of the first amplifier stage was 0.12 to 0.16 V with the sign of the previous residue in the fast run, against 0.3 mV in the reference run. With the outputs shorted while the stage samples, the first-stage outputs are left floating behind the Miller capacitors and decay over hundreds of nanoseconds. Their level couples into the summing-node charge through the input pair's gate-drain capacitance, so the charge changes by about 1.5 mV of residue between sampling and amplifying. A small NMOS switch now shorts the first-stage outputs together on SH in ota_main and ota_small, which resets them every cycle. residue_settle then reads 0.64 mV at tt (the bench rerun by hand with the changed ota_main). With the short in both amplifiers, the wider sampling gates and the core as drawn but simulated from its schematic (the estimated wire loads of ota_main and mdac_main are gone with the drawing), residue_settle reads 0.003, 0.49, 0.70 and 0.018 mV at tt, ss_cold, ss_hot and ff_hot (`signoff sim` of a scratch copy of the deck that names the schematic nets, `--schematic`). Where it is above a few microvolts, one input 2 mV from a decision level was decided differently in the fast and the reference run, and the late decision leaves the DAC step less time to settle. From the extracted core the figure is 0.03, 1.80 and 0.05 mV at tt, ss_cold and ff_hot (`signoff run signoff/stage_core.toml`).
 
 Comparator simulation cost
 --------------------------
@@ -175,6 +175,57 @@ Phase of the supply ripple
 --------------------------
 
 adc_ripple puts a 50 mVpp square ripple of 2.5 MHz with 1 ns edges on VDDA. Its delay was swept over one clock period in steps of 12.5 ns at tt on the schematic (`signoff sim` of a scratch copy of the deck with `--schematic --at ripple_delay=0,12.5n,...,87.5n`). The largest spur of bins 7, 9, 16, 25 and 32 was -57.57 dBFS at seven delays and -57.11 dBFS at 50 ns, where sndr_db also fell from 48.95 to 48.78 dB, so adc_ripple runs at a delay of 50 ns. The spur barely moves with the delay, so the largest of those bins is mostly set by the converter's own distortion rather than by the ripple.
+
+Crossings of the operating ranges
+---------------------------------
+
+The shortest bench of each block was run once at four crossings of the specification's ranges, on the schematic, with the corners added to a scratch copy of the sign-off configuration: ff at 1.71 V and 85 C (ff_low_hot), ss at 1.89 V and -40 C (ss_high_cold), ss at 1.71 V and -40 C with resistors and capacitors low (ss_passives_low), and ff at 1.89 V and 85 C with resistors and capacitors high (ff_passives_high). Every figure met its row, so no block needed mending and no crossing was kept as a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff_low_hot
+     - ss_high_cold
+     - ss_passives_low
+     - ff_passives_high
+   * - ota_main_loop gain_db, pm_deg, cm_pm_deg
+     - 66.2, 75.7, 70.1
+     - 72.7, 78.6, 74.9
+     - 72.4, 71.3, 69.5
+     - 67.8, 78.5, 71.3
+   * - ota_main_loop pair_margin_mv, tail_margin_mv
+     - 92, 372
+     - 463, 225
+     - 415, 97
+     - 140, 501
+   * - ota_small_loop gain_db, pm_deg, cm_pm_deg
+     - 66.8, 75.9, 69.1
+     - 73.1, 82.5, 77.0
+     - 72.8, 71.8, 69.1
+     - 68.3, 81.3, 75.9
+   * - residue_settle error_mv
+     - 0.01
+     - 0.03
+     - 0.58
+     - 0.04
+   * - startup cm_error_mv
+     - 13.5
+     - 6.0
+     - 10.3
+     - 16.4
+   * - comparator_levels upper and lower error without mismatch (mV)
+     - +1.1, +2.3
+     - -1.7, +4.2
+     - -0.2, +3.0
+     - +0.2, +3.3
+   * - sampling_tau_ns
+     - 0.08
+     - 0.08
+     - 0.25
+     - 0.08
+
+The clock rows held as well (early lead at least 0.64 ns, early-rise gap at least 0.47 ns, non-overlap 1.34 to 2.15 ns, output short at least 7.27 ns after the next comparators fire). The smallest margins are the input pair's 92 mV at ff_low_hot, where the fast PMOS and the low supply leave the pair's drains least room, and the start-up error of 16.4 mV at ff_passives_high against 20 mV. The residue error at ss_passives_low is the one near-threshold input that the fast and the reference run decided differently. Commands: `signoff sim build/scratch/crossings.toml BENCH --corner C --samples 0` for clockgen_timing, comparator_levels, ota_small_loop and sampling_tau, which simulated the drawn comparator from its extraction, and the same with `--schematic` and scratch copies of the decks that name the schematic nets for ota_main_loop, residue_settle and startup, before the core was drawn.
 
 Node ranges at tt
 -----------------
