@@ -122,6 +122,11 @@ Cost of the extracted cells
 
 With the stage-1 and stage-2 cores, ota_main and every comparator_quarter simulated from their extraction, adc_sine at tt took 715 CPU-s against 258 CPU-s for the same deck on the schematic, with the same 19,317 time points and 90,525 Newton iterations (`signoff sim signoff/strapipe8.toml adc_sine --corner tt --samples 0`, with and without `--schematic`, run side by side on one thread each). Each iteration costs 2.8 times as much, because the drawn cells are simulated finger by finger (a 300 um tail becomes 60 devices, each comparator leg 16 unit fingers and 4 dummies) and the extraction adds 903 capacitors. Simulating parallel fingers as one device with a multiplier would be exact for the nominal runs but would give every finger of a device one mismatch draw, which overstates the comparator offsets, so it was not done. A converter run therefore costs about three times the 4 CPU-minute budget, and the sixteen converter runs of the sign-off (adc_sine and adc_overrange at four corners, adc_ripple with two mismatch samples at four) take most of the CPU time of `make test`.
 
+Time of the test run
+--------------------
+
+`bash .ci/run` on a clean clone, with an empty HOME, took 41 minutes 56 seconds of wall time on 8 cores and 18,163 CPU-s (303 CPU-minutes) after the core was drawn, measured with `/usr/bin/time -v`. The sign-off configuration of the converter took 2,200 s of it, and its sixteen converter runs, at 10 to 13 CPU-minutes each with the extracted cells, take most of the CPU time. Both figures are over the 30 minutes and 120 CPU-minutes that the project aims at, so a 2-core machine would need about two and a half hours. The bench runs added in this round cost, each at one corner on one thread: adc_overrange about 100 CPU-s on the schematic, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
+
 Common mode at the record start
 -------------------------------
 

@@ -24,7 +24,7 @@ First review
      - The switched-capacitor CMFB has no DC operating point and a short run leaves a common-mode error of 0.1 to 0.2 V at the first recorded sample.
      - serious
      - The record starts only after every OTA output common mode is within 5 mV of VCM. Each deck states how its loops start.
-     - adc_sine prints cm_error_mv at the first recorded sample. The run with the record moved 20 samples later is not recorded yet.
+     - adc_sine prints record_repeat_codes, the first four codes that differ from the codes 64 samples later, and still prints cm_error_mv (see G4).
    * - R3
      - Without an output reset the amplify step reaches 1.0 V differential and needs 6.2 time constants, and a settling bench that repeats one input hides it.
      - serious
@@ -69,12 +69,12 @@ First review
      - At fs/4 the ripple's edges land at one fixed point of the clock cycle, and the spur changes by up to 50 dB with that point.
      - minor
      - adc_ripple runs at the worst ripple delay found by a recorded sweep over one clock period.
-     - The sweep is not built or recorded yet, and adc_ripple runs at a ripple delay of 0.
+     - The sweep over eight delays at tt is recorded in the design notes, and adc_ripple runs at the worst delay of 50 ns.
    * - R12
      - Body effect at the 0.9 V quiescent level leaves the lvt NMOS of a transmission gate almost off at ss_cold.
      - minor
      - The input switches are sized for a sampling time constant under 0.5 ns at 0.9 V and ss_cold.
-     - The on-resistance sweep at ss_cold is not recorded yet.
+     - sampling_tau at every corner, a project row of at most 0.5 ns. The gates were widened to 6 and 12 um, which gives 0.33 ns at ss_cold on the schematic and 0.50 ns with the core extracted, still listed as open.
    * - R13
      - Settling at 60 degrees of phase margin needs beta times GBW of 31 to 33 MHz, and the real stage-1 load is about 0.7 pF a side.
      - minor
@@ -117,12 +117,12 @@ Second review
      - An OTA output short that closes when the stage starts sampling collapses the residue while the next stage's comparators may still be deciding, which moves their effective levels outwards.
      - serious
      - The short closes on P1S and P2S, which rise at least 4 ns after P1 and P2 rise and fall with them.
-     - clockgen_timing prints short_after_fire_ns, which the project's row output_short_after_fire holds above 7 ns, longer than the slowest comparator decision. Levels of stage 2 and of the flash with the real preceding stage are not checked yet.
+     - clockgen_timing prints short_after_fire_ns, which the project's row output_short_after_fire holds above 7 ns, later than the extracted comparator decides at each corner. stage_levels holds the levels of stage 2 and of the flash with the real preceding stage within 50 mV.
    * - S4
      - No bench includes an extracted netlist, so the rows that require the extracted stage-1 core would be met by schematics.
      - serious
      - A stage-1 core cell with a configuration of kind analog, whose extracted netlist stands in every bench that requires it.
-     - Not built yet. The rows stand in the pending list.
+     - stage_core and ota_main have their layout keys and configurations of kind analog, so every bench that instantiates stage_main or ota_main simulates the extraction. Rows that the extraction misses stand in the pending list.
    * - S5
      - The ripple bench reads only bin 16, while ripple that modulates the gain puts products at bins 7 and 25, and an error repeating every two samples at bin 32.
      - serious

@@ -13,31 +13,59 @@ STRAPIPE8 is an 8-bit, 10 MS/s pipeline ADC hard IP for SKY130 at 1.8 V. It conv
 
 ## Results
 
-Every figure below comes from a simulation of the schematic, since no block is drawn or extracted yet. The specification holds the SNDR, amplifier, settling and comparator rows on the extracted stage-1 core, so these figures do not yet close those rows. What is not built or not met is listed in signoff/pending.
+Figures from `signoff run signoff/strapipe8.toml` in CI (`bash .ci/run` on a clean clone) at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). Stages 1 and 2 run from the extracted stage_core, ota_main_loop from the extracted ota_main, and every comparator_quarter from its extraction. The bias, clock generator, switch drivers, stages 3 to 6 apart from their comparators and the flash are schematics, which is why signoff labels every row "on the schematic". The worst corner is named, and what is not built or not met is listed in signoff/pending.
 
-Figures from `signoff run signoff/strapipe8.toml` on the schematic at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). The worst corner is named.
+| Row | Limit | Figure | Worst corner | Netlist |
+|---|---|---|---|---|
+| SNDR at tt, 64 samples of a 23-cycle sine at -1 dBFS | at least 46 dB | 48.68 dB | tt | core extracted |
+| SNDR at every corner | at least 43 dB | 46.79 to 48.94 dB | ss_cold | core extracted |
+| power at tt, both supplies | at most 10 mW | 5.92 mW | tt | core extracted |
+| stage-1 OTA DC gain | at least 60 dB | 67.78 to 72.42 dB | ff_hot | extracted |
+| stage-1 OTA phase margin at beta 0.5 | at least 60 deg | 74.6 to 76.0 deg | ss_cold | extracted |
+| stage-1 OTA CMFB phase margin | at least 60 deg | 67.2 to 71.4 deg | ff_hot | extracted |
+| scaled OTA phase margin at beta 0.5 | at least 60 deg | 76.5 to 79.3 deg | ff_hot | schematic |
+| scaled OTA CMFB phase margin | at least 60 deg | 71.2 to 78.1 deg | ff_hot | schematic |
+| stage-1 residue error 40 ns into the amplify phase | at most 2 mV | 0.02 to 1.80 mV | ss_cold | core extracted |
+| upper comparator level less +Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -16.9 to +19.6 mV | ff_hot | extracted |
+| lower comparator level less -Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -14.8 to +22.1 mV | ss_hot | extracted |
+| supply ripple spur, 2 mismatch samples a corner | at most -50 dBFS | -65.3 to -57.2 dBFS | tt | core extracted |
+| OTA output common mode 2 us after a 1 us supply ramp | at most 20 mV | 16.0 to 25.8 mV, missed | ss_hot | core extracted |
+| model agreement, model INL, long model SNDR | | not measured, the model is not built | | |
+| correction logic bench, reset test, slack and route violations | | not measured, not built | | |
+
+adc_sine also prints the stage-1 sampling instant, measured in its own run where the early phase of stage 1 falls, and the SNDR of an ideal quantizer there. The instant is 0.37, 0.66, 0.63 and 0.30 ns after the CLK edge at tt, ss_cold, ss_hot and ff_hot, the ideal figure 48.54, 49.43, 49.90 and 48.69 dB, and the loss against it -0.15, 2.63, 0.96 and 0.23 dB. The first four recorded codes repeat 64 samples later at tt, ss_cold and ss_hot, and one of them differs by 1 LSB at ff_hot. 15 raw digits toggle at tt and ss_cold and 14 at ss_hot and ff_hot, where one of the flash's two outer digits stays constant.
+
+The project's own rows, at every corner:
 
 | Row | Limit | Figure | Worst corner |
 |---|---|---|---|
-| SNDR at tt, 64 samples of a 23-cycle sine at -1 dBFS | at least 46 dB | 48.68 dB | tt |
-| SNDR at every corner | at least 43 dB | 48.68 to 49.55 dB | tt |
-| power at tt, both supplies | at most 10 mW | 5.79 mW | tt |
-| stage-1 OTA DC gain | at least 60 dB | 68.27 to 72.79 dB | ff_hot |
-| stage-1 OTA phase margin at beta 0.5 | at least 60 deg | 74.2 to 75.5 deg | ss_cold |
-| stage-1 OTA CMFB phase margin | at least 60 deg | 67.7 to 72.3 deg | ff_hot |
-| scaled OTA phase margin at beta 0.5 | at least 60 deg | 76.9 to 79.6 deg | ff_hot |
-| scaled OTA CMFB phase margin | at least 60 deg | 69.9 to 77.1 deg | ff_hot |
-| stage-1 residue error 40 ns into the amplify phase | at most 2 mV | 1.64 to 1.72 mV | tt |
-| upper comparator level less +Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -21.7 to +16.3 mV | ss_cold |
-| lower comparator level less -Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -17.8 to +18.7 mV | ss_cold |
-| supply ripple spur, 2 mismatch samples a corner | at most -50 dBFS | -63.7 to -57.4 dBFS | ff_hot |
-| OTA output common mode 2 us after a 1 us supply ramp | at most 20 mV | 3.3 to 10.3 mV | ff_hot |
-| model agreement, model INL, long model SNDR | | not measured, the model is not built | |
-| correction logic bench, reset test, slack and route violations | | not measured, not built | |
+| early phase lead on falling edges | at least 0.5 ns | 0.64 to 1.00 ns | ff_hot |
+| early phase rising after the other main phase falls | at least 0.3 ns | 0.47 to 0.74 ns | ff_hot |
+| non-overlap gaps | 1 to 4 ns | 1.34 to 2.15 ns | ff_hot |
+| output short closing after the next comparators fire | at least 7 ns | 7.27 to 11.12 ns | ff_hot |
+| in-range code after an over-range sample, against its steady code | at most 1 LSB | 0 LSB | every corner |
+| codes at +1.1 and -1.1 of full scale | 255 and 0 | 255 and 0, D[14] toggling | every corner |
+| stage-2 levels with the real stage 1 | within 50 mV | -6.1 to +9.7 mV | ff_hot |
+| flash levels with the real stage 6 | within 50 mV | -10.2 to +10.2 mV | ss_cold |
+| stage-1 sampling time constant at 0.9 V | at most 0.5 ns | 0.08 to 0.5001 ns, missed | ss_cold |
+| level shift for 0.5 fF on one latch node (printed only) | none | 6.2 to 7.2 mV | |
 
-The project's own rows hold the clock phases (`signoff sim signoff/strapipe8.toml clockgen_timing --corner C` at each corner): the early phases lead by 0.64 to 1.00 ns (at least 0.5 ns), the non-overlap gaps are 1.34 to 2.15 ns (1 to 4 ns), and each output short closes 7.3 to 11.1 ns after the next stage's comparators fire (at least 7 ns, longer than their slowest decision of 6.8 ns). The worst of each is at ff_hot.
+The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 0.03 to 1.80 mV at tt, ss_cold and ff_hot). The CI run took 42 minutes on 8 cores and 303 CPU-minutes, over the 30 minutes and 120 CPU-minutes that the project aims at (see the design notes and signoff/pending).
 
-The comparator figures rest on the kit's threshold mismatch alone, because its Monte Carlo models leave out current-factor and oxide mismatch. The flash's upper digit D[14] toggles only where an offset pushes the stage-6 residue above +Vref/2, which an ideal chain of 1.5-bit stages never does, so adc_sine counts 14 of the 15 raw digits toggling at tt, ss_cold and ff_hot and 15 at ss_hot.
+The comparator figures rest on the kit's threshold mismatch alone, because its Monte Carlo models leave out current-factor and oxide mismatch.
+
+## Layout
+
+The stage-1 core is drawn with Magic Tcl from the kit's device generators and wired by hand. Stages 1 and 2 instantiate the same core, and every comparator_quarter of stages 3 to 6 is the drawn cell too. Each drawn cell is checked by `signoff run` on its own configuration of kind analog (zero errors in the kit's KLayout deck and in Magic's full rules, and a netgen match), and the benches simulate its capacitance-only extraction.
+
+| Cell | Size | Contents | Own configuration and row |
+|---|---|---|---|
+| comparator_quarter | 30.2 x 35.9 um | triode legs of identical 1.5/0.9 um native unit fingers, signal and reference units interleaved about a common centroid with dummy columns, mirror-symmetric latch and buffers | signoff/comparator_quarter.toml, upper level of the cell alone within 10 mV |
+| mdac_main | 82.1 x 56.6 um | Cs and Cf of each side as four 5 x 5 um MIM units in one common-centroid array inside a ring of dummy units, switches beside their plates | drawn inside stage_core |
+| ota_main | 82.0 x 94.0 um | ABBA input pair of 10 um fingers, mirrored second stage, Miller capacitors and nulling resistors, sources and loads as matched unit fingers | signoff/ota_main.toml, DC gain at least 60 dB |
+| stage_core | 208.0 x 102.6 um | mdac_main, ota_main and both comparators, wired with equal input and summing-node wires | signoff/stage_core.toml, residue error at most 2 mV |
+
+![stage_core](doc/stage_core.png)
 
 ## Ports
 
@@ -59,13 +87,14 @@ The comparator figures rest on the kit's threshold mismatch alone, because its M
 
 | Folder | Contents |
 |---|---|
-| cells | one SPICE subcircuit a file, leaf cells and the wiring levels stage_main, stage_small, flash and strapipe8 |
+| cells | one SPICE subcircuit a file, leaf cells, the stage-1 core stage_core and the wiring levels stage_main, stage_small, flash and strapipe8 |
+| layout | one Magic Tcl script a drawn cell, built from the kit's device generators |
 | rtl | correction logic and its co-simulation wrapper |
 | benches | ngspice decks that signoff runs |
 | tools | FFT metrics of the converter record |
-| tests | tests of the metrics and of the correction logic, with their cases |
+| tests | tests of the metrics and of the correction logic, with their cases, and the planted faults |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review and design notes |
+| doc | design review, design notes and the plot of the drawn core |
 
 ## Use
 
@@ -83,5 +112,8 @@ make sim CORNER=tt TEMP=27 VDD=1.8
 | make cosim | builds the correction logic for ngspice's d_cosim with Verilator |
 | make test-python | tests of the FFT metrics |
 | make test-logic | the correction logic in ngspice through d_cosim against known digit sequences |
+| make layout | runs every script in layout/ in batch Magic and writes build/layout/CELL.mag |
+| make drc, make lvs | `signoff run` with `--only drc` or `--only lvs` on every configuration of kind analog |
+| make pex | extracts the drawn cells and runs the whole converter with them at tt, printing its SNDR |
 
-The targets layout, drc, lvs, pex, model and correct are not built yet and stand in signoff/pending.
+The targets model and correct are not built yet and stand in signoff/pending.
