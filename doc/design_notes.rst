@@ -78,7 +78,7 @@ Stage 1 samples when its local early phase falls, which opens the summing nodes.
      - 48.54
      - 49.40
 
-The figures come from `signoff sim signoff/strapipe8.toml adc_sine --corner C --samples 0` with the schematic cells before the first-stage short of the amplifiers was added. The SNDR at each corner therefore carries up to 1.7 dB of quantization luck against the tt instant, which the printed loss makes visible.
+The figures come from `signoff sim signoff/strapipe8.toml adc_sine --corner C --samples 0` with the schematic cells before the first-stage short of the amplifiers was added. The SNDR at each corner therefore carries up to 1.7 dB of quantization luck against the tt instant, which the printed loss makes visible. With the core drawn and extracted, the CI run's adc_sine measures the instant at 0.37, 0.66, 0.63 and 0.30 ns, where the ideal figure is 48.54, 49.43, 49.90 and 48.69 dB and sndr_db 48.68, 46.79, 48.94 and 48.46 dB. The tt instant moved 0.11 ns earlier with the extracted load on the early phase, and the ideal figure there is still below the median.
 
 Convergence study of the converter runs
 ---------------------------------------
