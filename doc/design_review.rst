@@ -156,8 +156,8 @@ The first whole converter was reviewed by reading its cells and benches and the 
    * - G3
      - residue_settling is 1.64 to 1.72 mV against 2 mV on the schematic, with extraction still to add load.
      - serious
-     - At most 1.5 mV at every corner on the schematic before drawing. The attempts are recorded in the design notes.
-     - residue_settle at every corner.
+     - The error was memory of the last residue, not settling: the first-stage outputs of the amplifier floated while the outputs were shorted and coupled their level into the summing nodes. A switch now shorts them while the stage samples. The attempts are recorded in the design notes.
+     - residue_settle at every corner: 0.003 to 0.70 mV on the schematic, 0.02 to 1.80 mV with the core extracted (worst at ss_cold, where one input near a level is decided late).
    * - G4
      - The record-start criterion, every OTA common mode within 5 mV, read a common mode that moves with the residue by up to 20 mV rather than the convergence of the loops.
      - minor
