@@ -113,7 +113,7 @@ Any XSPICE instance makes ngspice run with a truncation tolerance of 1, about th
      - 269, 23,690, 12, 48.94
      - not run
 
-No code moved by more than 1 LSB in any run. The converter decks use xtrtol 10, the cheapest setting found whose codes stay within 1 LSB of the reference at no more than 4 of 64 samples at both corners. The numerical spread of sndr_db is then 0.9 dB at ss_cold, where four codes differ, and that of the measured sampling instant about 25 ps (0.629 ns in the reference, 0.652 ns with xtrtol 10). Device bypass moved 12 codes and was rejected.
+No code moved by more than 1 LSB in any run. These runs were made with ngspice's default settings, not with the spice init that signoff uses (ngbehavior hsa, numdgt 10), so they compare the settings with each other and do not reproduce a sign-off figure exactly. The converter decks use xtrtol 10, the cheapest setting found whose codes stay within 1 LSB of the reference at no more than 4 of 64 samples at both corners. The numerical spread of sndr_db is then 0.9 dB at ss_cold, where four codes differ, and that of the measured sampling instant about 25 ps (0.629 ns in the reference, 0.652 ns with xtrtol 10). Device bypass moved 12 codes and was rejected.
 
 The CPU time of these runs, measured while up to eight simulations shared the machine, varies by about 10 % between repeats of one deck. Fewer time points did not lower it below about 230 s, because larger steps need more Newton iterations each, so the 4 CPU-minute budget of a converter run (240 s) is not reliably met. The run spans 81.5 clock cycles (8 of pre-roll, 64 recorded, 4 repeated, 4.75 of pipeline latency) at about 3.3 CPU-s a cycle.
 
@@ -231,6 +231,16 @@ The shortest bench of each block was run once at four crossings of the specifica
      - 0.08
 
 The clock rows held as well (early lead at least 0.64 ns, early-rise gap at least 0.47 ns, non-overlap 1.34 to 2.15 ns, output short at least 7.27 ns after the next comparators fire). The smallest margins are the input pair's 92 mV at ff_low_hot, where the fast PMOS and the low supply leave the pair's drains least room, and the start-up error of 16.4 mV at ff_passives_high against 20 mV. The residue error at ss_passives_low is the one near-threshold input that the fast and the reference run decided differently. Commands: `signoff sim build/scratch/crossings.toml BENCH --corner C --samples 0` for clockgen_timing, comparator_levels, ota_small_loop and sampling_tau, which simulated the drawn comparator from its extraction, and the same with `--schematic` and scratch copies of the decks that name the schematic nets for ota_main_loop, residue_settle and startup, before the core was drawn.
+
+Start-up common mode with the extracted core
+--------------------------------------------
+
+With the core extracted, the output common mode of ota_main in the start-up bench is 16.4, 19.1, 25.8 and 16.0 mV below VCM at tt, ss_cold, ss_hot and ff_hot, against 20 mV (CI run). On the schematic it was 7.3 mV at tt and 12.2 mV at ss_hot after the bias diode was redrawn in the 5 um fingers of the sources, and 3.3 to 10.3 mV before. The switched-capacitor CMFB holds the output common mode at VCM plus the difference between the CMFB level that the amplifier needs and the replica VBN, so any current imbalance in the first stage appears one to one through the transconductance of the steal device. Two attempts were made on the extracted netlist alone, by rerunning the sign-off's start-up decks by hand with the sign-off's own spice init and the length of the three steal fingers changed in the extracted core:
+
+1. Steal fingers 2.5 um long instead of 2 um (about 20 % less steal current at VBN): +14.5, +7.9, +12.9 and +19.2 mV at tt, ss_cold, ss_hot and ff_hot, so the error changes sign and ff_hot sits at the limit.
+2. Steal fingers 2.25 um long: -0.9, -6.3, -6.2 and +5.6 mV from ota_main, but the ota_small of stage 3 in the same bench then read 20.6 mV at ff_hot, against 3.5 mV before, although nothing in it changed.
+
+The second result shows that the start-up figure of ota_small depends on the path of the start-up transient and not only on the circuit, which must be understood before the steal device of ota_main is redrawn. Neither change was taken into the cells, and the row stays open.
 
 Node ranges at tt
 -----------------
