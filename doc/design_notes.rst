@@ -125,7 +125,7 @@ With the stage-1 and stage-2 cores, ota_main and every comparator_quarter simula
 Time of the test run
 --------------------
 
-`bash .ci/run` on a clean clone, with an empty HOME, took 41 minutes 56 seconds of wall time on 8 cores and 18,163 CPU-s (303 CPU-minutes) after the core was drawn, measured with `/usr/bin/time -v`. The sign-off configuration of the converter took 2,200 s of it, and its sixteen converter runs, at 10 to 13 CPU-minutes each with the extracted cells, take most of the CPU time. Both figures are over the 30 minutes and 120 CPU-minutes that the project aims at, so a 2-core machine would need about two and a half hours. The bench runs added in this round cost, each at one corner on one thread: adc_overrange about 100 CPU-s on the schematic, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
+`bash .ci/run` on a clean clone, with an empty HOME, took 41 minutes 56 seconds of wall time on 8 cores and 18,163 CPU-s (303 CPU-minutes) after the core was drawn, and 37 minutes 15 seconds and 16,024 CPU-s (267 CPU-minutes) in a second run of the final commit, measured with `/usr/bin/time -v`. The sign-off configuration of the converter took 2,200 s of it, and its sixteen converter runs, at 10 to 13 CPU-minutes each with the extracted cells, take most of the CPU time. Both figures are over the 30 minutes and 120 CPU-minutes that the project aims at, so a 2-core machine would need about two and a half hours. The bench runs added in this round cost, each at one corner on one thread: adc_overrange about 100 CPU-s on the schematic, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
 
 Common mode at the record start
 -------------------------------

@@ -50,7 +50,7 @@ The project's own rows, at every corner:
 | stage-1 sampling time constant at 0.9 V | at most 0.5 ns | 0.08 to 0.5001 ns, missed | ss_cold |
 | level shift for 0.5 fF on one latch node (printed only) | none | 6.2 to 7.2 mV | |
 
-The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 0.03 to 1.80 mV at tt, ss_cold and ff_hot). The CI run took 42 minutes on 8 cores and 303 CPU-minutes, over the 30 minutes and 120 CPU-minutes that the project aims at (see the design notes and signoff/pending).
+The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 0.03 to 1.80 mV at tt, ss_cold and ff_hot). The CI run took 37 to 42 minutes on 8 cores and 267 to 303 CPU-minutes (two runs), over the 30 minutes and 120 CPU-minutes that the project aims at (see the design notes and signoff/pending).
 
 The comparator figures rest on the kit's threshold mismatch alone, because its Monte Carlo models leave out current-factor and oxide mismatch.
 
