@@ -28,7 +28,7 @@ SIGNOFF_CORNER_tt := tt
 SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
 
-.PHONY: all cosim test test-logic test-python signoff sim layout drc lvs pex
+.PHONY: all cosim test test-logic test-python signoff sim layout drc lvs reduced pex
 
 all: cosim
 
@@ -51,12 +51,15 @@ test-logic: $(COSIM_LIB)
 test-python:
 	python3 -m pytest -q tests
 
-signoff: $(COSIM_LIB) layout
-	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
-	@for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+# runs "$(2) CONFIG $(3)" on each configuration in $(1), and stops at the first that fails
+for_each_config = @test -n "$(1)" || { echo "$@: no configuration in signoff/ for it"; exit 1; }; \
+	for config in $(1); do \
+	  echo "$(2) $$config $(3)"; \
+	  $(2) $$config $(3) || exit 1; \
 	done
+
+signoff: $(COSIM_LIB) reduced
+	$(call for_each_config,$(CONFIGS),signoff run,)
 
 # the kit's process corners come with their own resistor and capacitor corners
 sim: $(COSIM_LIB)
@@ -84,19 +87,24 @@ $(call layout_chain,$(LAYOUT_LAST))
 FORCE:
 
 drc lvs: layout
-	@test -n "$(ANALOG_CONFIGS)" || { echo "$@: no configuration of kind analog in signoff/"; exit 1; }
-	@for config in $(ANALOG_CONFIGS); do \
-	  echo "signoff run $$config --only $@"; \
-	  signoff run $$config --only $@ || exit 1; \
+	$(call for_each_config,$(ANALOG_CONFIGS),signoff run,--only $@)
+
+# Magic's extraction of each drawn cell (by the configurations of kind analog, which simulate it
+# as it is) is reduced to the netlist that signoff/strapipe8.toml names in its extracted keys:
+# parallel fingers merged with their mismatch area, shorted dummies dropped, every wiring
+# capacitor kept (tools/reduce_extracted.py)
+REDUCED_CELLS := $(shell sed -n 's|^extracted *= *"build/reduced/\(.*\)\.spice"|\1|p' signoff/strapipe8.toml)
+
+reduced: layout
+	$(call for_each_config,$(ANALOG_CONFIGS),signoff extract,--to build/magic)
+	@mkdir -p build/reduced
+	@for cell in $(REDUCED_CELLS); do \
+	  python3 tools/reduce_extracted.py build/magic/$$cell.spice build/reduced/$$cell.spice || exit 1; \
 	done
 
-# the extracted cells enter the converter through the layout keys of signoff/strapipe8.toml
-pex: $(COSIM_LIB) layout
-	@test -n "$(ANALOG_CONFIGS)" || { echo "pex: no configuration of kind analog in signoff/"; exit 1; }
-	@for config in $(ANALOG_CONFIGS); do \
-	  echo "signoff extract $$config"; \
-	  signoff extract $$config || exit 1; \
-	done
+# the extracted cells enter the converter through the layout and extracted keys of
+# signoff/strapipe8.toml
+pex: $(COSIM_LIB) reduced
 	@mkdir -p build
 	signoff sim signoff/strapipe8.toml adc_sine --corner tt --samples 0 >build/pex_adc_sine.log 2>&1; \
 	  status=$$?; cat build/pex_adc_sine.log; test $$status -eq 0

@@ -336,13 +336,20 @@ foreach {name x gate source drain} $switches {
 foreach {x1 x2} {-6.38 -5.62  -5.18 -3.98  -2.18 -1.42  -0.98 -0.22  0.22 0.98  1.42 2.18  3.98 5.18  5.62 6.38} {
     rect m1 [expr {$x1 - 0.115}] [expr {$yswitch - 0.4}] [expr {$x2 + 0.115}] [expr {$yswitch + 0.4}]
 }
+# the phase wires cross under the switched capacitors in metal 1, below a metal-2 shield (see the
+# shields further down), and come up to metal 2 at yhop; sh stays on metal 2 between the capacitors
 set ystub 19.9
+set yhop 14.3
 foreach {name xstub} {s2tp -7.6 s1tp -5.4 dummyp -4.2 s2bp -1.9 s1bp -1.2 shortn 0
                       s1bn 1.2 s2bn 1.9 dummyn 4.2 s1tn 5.4 s2tn 7.6} {
     lassign $pads($name) x y
     vwire m1 $x $ystub $y 0.23
     hwire m1 $ystub $x $xstub 0.26
-    via $xstub $ystub via1
+    if {$name eq "shortn"} {
+        via $xstub $ystub via1
+    } else {
+        vwire m1 $xstub $yhop $ystub 0.26
+    }
 }
 
 # phase tracks, ports at the bottom edge
@@ -354,8 +361,9 @@ foreach {net y xs port} {
 } {
     hwire m1 $y [lindex $xs 0] [lindex $xs end] 0.3
     foreach x $xs {
-        vwire m2 $x $y [expr {$net eq "VCM" ? $yswitch : $ystub}] 0.3
+        vwire m2 $x $y [expr {$net eq "VCM" ? $yswitch : $yhop}] 0.3
         via $x $y via1
+        if {$net ne "VCM"} {via $x $yhop via1}
     }
     vwire m2 $port 0 $y 0.3
     set port_x($net) $port
@@ -402,11 +410,21 @@ via 0 [expr {$ytop - 0.5}] via2
 via -4.32 $yshort via1
 rect m1 4.205 [expr {$yshort - 0.155}] 4.5 [expr {$yshort + 0.155}]
 hwire m2 $yshort -4.32 -3.4
-via -3.4 $yshort via2
-vwire m3 -3.4 21.6 $yshort
-via -3.4 21.6 via2
-vwire m2 -3.4 0 21.6 0.3
+vwire m2 -3.4 20.9 $yshort 0.3
+via -3.4 20.9 via1
+vwire m1 -3.4 $yhop 20.9 0.26
+via -3.4 $yhop via1
+vwire m2 -3.4 0 $yhop 0.3
 set port_x(SHB) -3.4
+
+# shields under the bottom plates of the switched capacitors. every clock edge that reaches a
+# bottom plate through the wiring moves the charge that the plate carries between the phases, and
+# 0.5 to 1 fF a plate from the phase wires shifted the output common mode by about 10 mV. the
+# shields join the vcm wires that cross them and, left of the vbn wire, the vbn wire; both nets
+# are quiet. wide metal 2 keeps 0.3 um from its neighbours.
+rect m2 -6.37 14.78 -0.47 20.35
+rect m2 0.47 14.78 8.15 20.35
+rect m2 -8.15 14.78 -6.67 20.35
 
 # first-stage short on the axis between the switched capacitors, gate on the sh track
 place nfet_01v8_lvt 0 $yfirst 0 w 1 l 0.15 nf 1 m 1 botc 0
