@@ -9,18 +9,11 @@ STRAPIPE8 whole converter, over-range samples among samples at one in-range leve
 * sixteen samples from the first recorded CLK edge: the in-range level (lv), with +1.1 (over) and
 * -1.1 (under) of full scale at samples 4, 8, 12 and 13. the level sits in the middle of code 153,
 * so a steady code is not at a transition
-.param period=100n
-.param first_edge=850.25n
-.param read_delay=475n
 .param samples=16
 .param lv={25.5/256}
 .param over=0.55
 .param under=-0.55
-.csparam period={period}
-.csparam first_edge={first_edge}
-.csparam read_delay={read_delay}
 .csparam samples={samples}
-.csparam logic_supply={vddd}
 
 * each value is applied 40 ns after the edge before its own, once the stage-1 comparators have
 * decided, and holds through the next tracking phase

@@ -10,8 +10,20 @@ rvcm vcm_src vcm 50
 ibias 0 ibias 20u
 ribias ibias 0 10meg
 
+* record timing, one place for every converter deck: the clock period, the first recorded CLK
+* edge (stage 1 samples on the falling edges at 50.25 ns + k 100 ns, after a pre-roll of 8 cycles)
+* and the delay from an edge to the corrected code of the sample taken there (4.75 cycles of
+* pipeline latency)
+.param period=100n
+.param first_edge=850.25n
+.param read_delay=475n
+.csparam period={period}
+.csparam first_edge={first_edge}
+.csparam read_delay={read_delay}
+.csparam logic_supply={vddd}
+
 * clock and reset
-vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n 49.5n 100n)
+vclk clk_src 0 pulse(0 {vddd} 0 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_src clk 50
 vrst rst_src 0 pwl(0 0 20n 0 20.5n {vddd})
 rrst rst_src rst_n 50

@@ -1,11 +1,8 @@
 * record: 23 cycles in 64 samples at 10 MS/s after a pre-roll of 8 cycles, then four samples more,
 * which must repeat the first four because the record is coherent. stage 1 samples on the falling
-* CLK edges at 50.25 ns + k 100 ns, each code leaves the logic 475 ns after its edge.
+* CLK edges of benches/converter.spice, whose timing parameters it reads.
 .param fin=3.59375meg
 .param amplitude={0.5*10**(-1/20)}
-.param period=100n
-.param first_edge=850.25n
-.param read_delay=475n
 .param samples=64
 .param repeats=4
 .param signal_bin=23
@@ -18,14 +15,10 @@
 .param phase={instant_phase - 360*fin*tt_instant}
 .csparam fin={fin}
 .csparam phase={phase}
-.csparam period={period}
-.csparam first_edge={first_edge}
-.csparam read_delay={read_delay}
 .csparam samples={samples}
 .csparam repeats={repeats}
 .csparam signal_bin={signal_bin}
 .csparam level_dbfs={20*log10(amplitude/0.5)}
-.csparam logic_supply={vddd}
 
 * input, 100 ohm differential source
 vinp inp_src 0 sin(0.9 {amplitude/2} {fin} 0 0 {phase})

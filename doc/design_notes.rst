@@ -120,7 +120,41 @@ The CPU time of these runs, measured while up to eight simulations shared the ma
 Cost of the extracted cells
 ---------------------------
 
-With the stage-1 and stage-2 cores, ota_main and every comparator_quarter simulated from their extraction, adc_sine at tt took 715 CPU-s against 258 CPU-s for the same deck on the schematic, with the same 19,317 time points and 90,525 Newton iterations (`signoff sim signoff/strapipe8.toml adc_sine --corner tt --samples 0`, with and without `--schematic`, run side by side on one thread each). Each iteration costs 2.8 times as much, because the drawn cells are simulated finger by finger (a 300 um tail becomes 60 devices, each comparator leg 16 unit fingers and 4 dummies) and the extraction adds 903 capacitors. Simulating parallel fingers as one device with a multiplier would be exact for the nominal runs but would give every finger of a device one mismatch draw, which overstates the comparator offsets, so it was not done. A converter run therefore costs about three times the 4 CPU-minute budget, and the sixteen converter runs of the sign-off (adc_sine and adc_overrange at four corners, adc_ripple with two mismatch samples at four) take most of the CPU time of `make test`.
+With the stage-1 and stage-2 cores, ota_main and every comparator_quarter simulated from Magic's extraction, adc_sine at tt took 715 CPU-s against 258 CPU-s for the same deck on the schematic, with the same 19,317 time points and 90,525 Newton iterations (`signoff sim signoff/strapipe8.toml adc_sine --corner tt --samples 0`, with and without `--schematic`, run side by side on one thread each). Each iteration cost 2.8 times as much, because Magic writes every finger of a drawn device as a device of its own (a 300 um tail becomes 60 devices, each comparator leg 16 unit fingers and 4 dummies), and the load time of the devices is most of an iteration.
+
+The benches now simulate a merged form of the same extraction, written by tools/reduce_extracted.py from Magic's netlist and named in the extracted keys of signoff/strapipe8.toml (`make reduced`). Fingers of one model and size whose terminals join the same nets become one instance with m = N, and with mult = N (mf = N for a MIM unit), the parameter by which the kit's mismatch models divide the device area, so the one threshold draw of a merged device has the spread of the mean of its fingers' independent draws; what the merge drops is the spread between the fingers of one group, which moves their summed current only in second order. Dummies whose drain, gate and source are one net are dropped. Every wiring capacitor and every resistor is kept as Magic extracted it. stage_core goes from 531 devices to 122 instances, ota_main from 291 to 32 and comparator_quarter from 82 to 32. The configurations of kind analog still simulate Magic's own netlist, so every sign-off runs ota_main_loop and residue_settle on both forms at tt, ss_cold and ff_hot, and the drawn comparator on Magic's netlist in comparator_unit.
+
+Both forms were run side by side at tt on one thread each (`signoff sim signoff/strapipe8.toml BENCH --corner tt --samples 0`, and the same with a copy of the configuration without the extracted keys), while up to eight simulations shared the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Magic's netlist
+     - merged netlist
+   * - residue_settle, CPU s
+     - 303
+     - 93
+   * - residue_settle, residues of the twelve cycles
+     - reference
+     - within 0.01 mV of it
+   * - residue_settle, error_mv
+     - 0.028
+     - 0.024
+   * - adc_sine, CPU s
+     - 925
+     - 370
+   * - adc_sine, time points and Newton iterations
+     - 19,298 and 90,777
+     - 19,329 and 90,684
+   * - adc_sine, sndr_db and instant_ns
+     - 48.68 and 0.37
+     - 48.79 and 0.49
+   * - startup at ss_hot, cm_error_mv
+     - 25.8 (CI run)
+     - 25.4
+
+The 0.12 ns between the two measured sampling instants is not in the core: the early phase P1E leaves the clock generator, a schematic that both runs share, 0.115 ns later in the merged run (P1E, the stage-1 SE and CLK written at every time point of the first 870 ns of each deck, rerun by hand). At xtrtol 10 the falling CLK edge gets two or three time points and the five gates from CLK to P1E are integrated with steps of 30 to 60 ps, so the instant carries about 0.1 ns of numerical spread, more than the 25 ps that the convergence study met at one setting. The SNDR difference of 0.11 dB is within the spread of that study. A repeat of the merged adc_sine run with `rusage all` took 393 CPU-s, of which 294 s went to loading the devices and 12 s to solving the matrix (KLU, as the converter decks set), so the device count, not the solver, sets the cost. Gear integration instead of the trapezoidal rule, tried on the same deck, took 506 CPU-s with 34,981 time points and 159,732 iterations, and was not kept.
 
 Time of the test run
 --------------------
@@ -240,7 +274,9 @@ With the core extracted, the output common mode of ota_main in the start-up benc
 1. Steal fingers 2.5 um long instead of 2 um (about 20 % less steal current at VBN): +14.5, +7.9, +12.9 and +19.2 mV at tt, ss_cold, ss_hot and ff_hot, so the error changes sign and ff_hot sits at the limit.
 2. Steal fingers 2.25 um long: -0.9, -6.3, -6.2 and +5.6 mV from ota_main, but the ota_small of stage 3 in the same bench then read 20.6 mV at ff_hot, against 3.5 mV before, although nothing in it changed.
 
-The second result shows that the start-up figure of ota_small depends on the path of the start-up transient and not only on the circuit, which must be understood before the steal device of ota_main is redrawn. Neither change was taken into the cells, and the row stays open.
+The second result shows that the start-up figure of ota_small depends on the path of the start-up transient and not only on the circuit, which must be understood before the steal device of ota_main is redrawn. Neither change was taken into the cells.
+
+The third attempt looked for what extraction adds. The start-up deck of the sign-off run at ss_hot, rerun by hand for 6 us, holds the error at -25.4 to -25.7 mV from 2 to 6 us, so the loop has settled and the error is static. Rerunning the deck with groups of the extracted wiring capacitors of stage_core deleted gave: all wiring capacitors deleted 12.5 mV (the schematic's 12.2 mV); only those between a clock net and any other net deleted 13.2 mV; only those at the CMFB node 22.4 mV; only those between clock nets and the bottom plates of the two switched CMFB capacitors 16.0 mV; those at VBN, VCMI, VCM, the OTA outputs, the summing nodes or the first-stage outputs 25.3 to 26.1 mV, no better. The phase wires PH1, PH1B, PH2 and SHB of ota_main ran in metal 2 straight under the metal-3 bottom plates of the switched capacitors, 0.6 to 1 fF of coupling a plate and phase, and each clock edge that reaches a plate while its switches open moves the charge that the capacitor carries from one phase to the next. The fix is in the layout alone: the phase wires drop to metal 1 under the capacitors, a metal-2 shield on VCM (and VBN at the left end) lies between them and the plates, and SHB climbs to the output short in metal 2 instead of the metal-3 riser that ran beside a bottom-plate wire. The clock coupling of each bottom plate fell from 2.4 to 2.9 fF to 0.4 to 0.6 fF, and the start-up error of ota_main is now 10.5, 9.0, 14.3 and 10.6 mV at tt, ss_cold, ss_hot and ff_hot, that of ota_small 2.7, 2.4, 7.8 and 5.1 mV (`signoff sim signoff/strapipe8.toml startup --corner C --samples 0`, core from its merged extraction). The row is met; the remaining 1.6 fF from the phases to the CMFB node itself, mostly PH1 and PH1B in equal parts, accounts for about 3 mV of what is left.
 
 Node ranges at tt
 -----------------

@@ -119,6 +119,15 @@ set plain [dict create ncell $nfet pcell $pfet dxn 0 dyn 0 dxp 0 \
 set sampling [dict create ncell $nfet_sampling pcell $pfet_sampling dxn -0.26 dyn -0.345 dxp 0.32 \
     nin {-0.48 0.48} nplate {0} ngate_end 0.385 pin {-0.96 0.32} pplate {-0.32 0.96} pgate_end 0.795]
 
+# input line from a bus to the strips of one device
+proc input_line {bus xrow strips y} {
+    global busx
+    rect metal2 [expr {$busx($bus) - 0.2}] [expr {$y - 0.16}] [expr {$xrow + [lindex $strips end] + 0.13}] [expr {$y + 0.16}]
+    foreach dx $strips {via1 [expr {$xrow + $dx}] $y}
+    via2 $busx($bus) $y
+    tap $bus $y
+}
+
 set y [expr {$yc + 4.5 * $row_pitch}]
 foreach {nname pname nin pin ngate pgate plate} $rows {
     set kind [expr {$ngate eq "S" ? $sampling : $plain}]
@@ -128,19 +137,8 @@ foreach {nname pname nin pin ngate pgate plate} $rows {
     place [dict get $kind ncell] $nname $xnrow $ynrow
     place [dict get $kind pcell] $pname $xprow $y
 
-    set yin [expr {$y + 0.8}]
-    set strips [dict get $kind nin]
-    rect metal2 [expr {$busx($nin) - 0.2}] [expr {$yin - 0.16}] [expr {$xnrow + [lindex $strips end] + 0.13}] [expr {$yin + 0.16}]
-    foreach dx $strips {via1 [expr {$xnrow + $dx}] $yin}
-    via2 $busx($nin) $yin
-    tap $nin $yin
-
-    set yin [expr {$y + 1.4}]
-    set strips [dict get $kind pin]
-    rect metal2 [expr {$busx($pin) - 0.2}] [expr {$yin - 0.16}] [expr {$xprow + [lindex $strips end] + 0.13}] [expr {$yin + 0.16}]
-    foreach dx $strips {via1 [expr {$xprow + $dx}] $yin}
-    via2 $busx($pin) $yin
-    tap $pin $yin
+    input_line $nin $xnrow [dict get $kind nin] [expr {$y + 0.8}]
+    input_line $pin $xprow [dict get $kind pin] [expr {$y + 1.4}]
 
     set yplate [expr {$y - 1.2}]
     set strips [dict get $kind nplate]

@@ -417,11 +417,9 @@ via -3.4 $yhop via1
 vwire m2 -3.4 0 $yhop 0.3
 set port_x(SHB) -3.4
 
-# shields under the bottom plates of the switched capacitors. every clock edge that reaches a
-# bottom plate through the wiring moves the charge that the plate carries between the phases, and
-# 0.5 to 1 fF a plate from the phase wires shifted the output common mode by about 10 mV. the
-# shields join the vcm wires that cross them and, left of the vbn wire, the vbn wire; both nets
-# are quiet. wide metal 2 keeps 0.3 um from its neighbours.
+# shields under the switched capacitors' bottom plates, on vcm and at the left end on vbn.
+# a clock edge that reaches a plate moves the charge that the capacitor carries to the next phase,
+# and the bare phase wires shifted the output common mode by about 10 mV.
 rect m2 -6.37 14.78 -0.47 20.35
 rect m2 0.47 14.78 8.15 20.35
 rect m2 -8.15 14.78 -6.67 20.35

@@ -13,7 +13,7 @@ STRAPIPE8 is an 8-bit, 10 MS/s pipeline ADC hard IP for SKY130 at 1.8 V. It conv
 
 ## Results
 
-Figures from `signoff run signoff/strapipe8.toml` in CI (`bash .ci/run` on a clean clone) at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). Stages 1 and 2 run from the extracted stage_core, ota_main_loop from the extracted ota_main, and every comparator_quarter from its extraction. The bias, clock generator, switch drivers, stages 3 to 6 apart from their comparators and the flash are schematics, which is why signoff labels every row "on the schematic". The worst corner is named, and what is not built or not met is listed in signoff/pending.
+Figures from `signoff run signoff/strapipe8.toml` in CI (`bash .ci/run` on a clean clone) at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). Stages 1 and 2 run from the extracted stage_core, ota_main_loop from the extracted ota_main, and every comparator_quarter from its extraction, each in its merged form. The bias, clock generator, switch drivers, stages 3 to 6 apart from their comparators and the flash are schematics, which is why signoff labels every row "on the schematic". The worst corner is named, and what is not built or not met is listed in signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
@@ -56,7 +56,7 @@ The comparator figures rest on the kit's threshold mismatch alone, because its M
 
 ## Layout
 
-The stage-1 core is drawn with Magic Tcl from the kit's device generators and wired by hand. Stages 1 and 2 instantiate the same core, and every comparator_quarter of stages 3 to 6 is the drawn cell too. Each drawn cell is checked by `signoff run` on its own configuration of kind analog (zero errors in the kit's KLayout deck and in Magic's full rules, and a netgen match), and the benches simulate its capacitance-only extraction.
+The stage-1 core is drawn with Magic Tcl from the kit's device generators and wired by hand. Stages 1 and 2 instantiate the same core, and every comparator_quarter of stages 3 to 6 is the drawn cell too. Each drawn cell is checked by `signoff run` on its own configuration of kind analog (zero errors in the kit's KLayout deck and in Magic's full rules, and a netgen match), which simulates Magic's capacitance-only extraction as it is. The converter's benches simulate the same extraction with the parallel fingers of each device merged into one instance that carries their count as its multiplier and mismatch area (`make reduced`, tools/reduce_extracted.py). Every wiring capacitor is kept, and the merged netlist runs about three times faster (design notes, cost of the extracted cells).
 
 | Cell | Size | Contents | Own configuration and row |
 |---|---|---|---|
@@ -114,6 +114,7 @@ make sim CORNER=tt TEMP=27 VDD=1.8
 | make test-logic | the correction logic in ngspice through d_cosim against known digit sequences |
 | make layout | runs every script in layout/ in batch Magic and writes build/layout/CELL.mag |
 | make drc, make lvs | `signoff run` with `--only drc` or `--only lvs` on every configuration of kind analog |
-| make pex | extracts the drawn cells and runs the whole converter with them at tt, printing its SNDR |
+| make reduced | extracts the drawn cells with Magic and writes the merged netlists that the converter's benches simulate |
+| make pex | makes the merged netlists and runs the whole converter with them at tt, printing its SNDR |
 
 The targets model and correct are not built yet and stand in signoff/pending.
