@@ -74,7 +74,9 @@ let faults = 0
 
 * level search
 * one evaluation a transient, bisecting a 160 mV window around each nominal level in 9 steps
-* (0.3 mV), read 15 ns after EVAL rises.
+* (0.3 mV), read 15 ns after EVAL rises. a step that lands within microvolts of the level leaves
+* the slow latch undecided at 15 ns, so it is run again and read 43 ns after EVAL, still inside
+* the evaluation phase. only a latch that is still undecided then counts as a fault.
 foreach side 1 -1
   let nominal = 0.125 * $side
   let low = nominal - 0.08
@@ -85,24 +87,29 @@ foreach side 1 -1
     let minus = 0.9 - middle / 2
     alter vinp dc = $&plus
     alter vinn dc = $&minus
-    tran 50p 17n
-    set run = $curplot
-    let last = length(time) - 1
-    if $side > 0
-      let gap = v(below_upper)[last] - v(above_upper)[last]
-    else
-      let gap = v(below_lower)[last] - v(above_lower)[last]
+    set state = 0
+    foreach stop 17n 45n
+      if $state = 0
+        tran 50p $stop
+        set run = $curplot
+        let last = length(time) - 1
+        if $side > 0
+          let gap = v(below_upper)[last] - v(above_upper)[last]
+        else
+          let gap = v(below_lower)[last] - v(above_lower)[last]
+        end
+        let decided = 0
+        if gap > 0.6 * v(vddd)[last]
+          let decided = 1
+        end
+        if gap < -0.6 * v(vddd)[last]
+          let decided = -1
+        end
+        set state = $&decided
+        setplot $base
+        destroy $run
+      end
     end
-    let state = 0
-    if gap > 0.6 * v(vddd)[last]
-      let state = 1
-    end
-    if gap < -0.6 * v(vddd)[last]
-      let state = -1
-    end
-    set state = $&state
-    setplot $base
-    destroy $run
     if $state = 0
       echo "error: comparator side $side undecided at $&middle V"
       let faults = faults + 1

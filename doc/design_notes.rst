@@ -122,7 +122,7 @@ Cost of the extracted cells
 
 With the stage-1 and stage-2 cores, ota_main and every comparator_quarter simulated from Magic's extraction, adc_sine at tt took 715 CPU-s against 258 CPU-s for the same deck on the schematic, with the same 19,317 time points and 90,525 Newton iterations (`signoff sim signoff/strapipe8.toml adc_sine --corner tt --samples 0`, with and without `--schematic`, run side by side on one thread each). Each iteration cost 2.8 times as much, because Magic writes every finger of a drawn device as a device of its own (a 300 um tail becomes 60 devices, each comparator leg 16 unit fingers and 4 dummies), and the load time of the devices is most of an iteration.
 
-The benches now simulate a merged form of the same extraction, written by tools/reduce_extracted.py from Magic's netlist and named in the extracted keys of signoff/strapipe8.toml (`make reduced`). Fingers of one model and size whose terminals join the same nets become one instance with m = N, and with mult = N (mf = N for a MIM unit), the parameter by which the kit's mismatch models divide the device area, so the one threshold draw of a merged device has the spread of the mean of its fingers' independent draws; what the merge drops is the spread between the fingers of one group, which moves their summed current only in second order. Dummies whose drain, gate and source are one net are dropped. Every wiring capacitor and every resistor is kept as Magic extracted it. stage_core goes from 531 devices to 122 instances, ota_main from 291 to 32 and comparator_quarter from 82 to 32. The configurations of kind analog still simulate Magic's own netlist, so every sign-off runs ota_main_loop and residue_settle on both forms at tt, ss_cold and ff_hot, and the drawn comparator on Magic's netlist in comparator_unit.
+The benches now simulate a merged form of the same extraction, written by tools/reduce_extracted.py from Magic's netlist and named in the extracted keys of signoff/strapipe8.toml (`make reduced`). Fingers of one model and size whose terminals join the same nets become one instance with m = N, and with mult = N (mf = N for a MIM unit), the parameter by which the kit's mismatch models divide the device area, so the one threshold draw of a merged device has the spread of the mean of its fingers' independent draws; what the merge drops is the spread between the fingers of one group, which moves their summed current only in second order. Dummies whose drain, gate and source are one net are dropped. Every wiring capacitor and every resistor is kept as Magic extracted it. stage_core goes from 531 devices to 122 instances, ota_main from 291 to 32 and comparator_quarter from 82 to 32. The configurations of ota_main and comparator_quarter still simulate Magic's own netlist, so every sign-off runs ota_main_loop on both forms at tt, ss_cold and ff_hot, and the drawn comparator on Magic's netlist in comparator_unit. The configuration of stage_core simulates the merged netlist too, because its residue bench cost 670 CPU-s on Magic's netlist in a sign-off run, and `-D merged=` gives Magic's own for `make reduced`.
 
 Both forms were run side by side at tt on one thread each (`signoff sim signoff/strapipe8.toml BENCH --corner tt --samples 0`, and the same with a copy of the configuration without the extracted keys), while up to eight simulations shared the machine:
 
@@ -155,6 +155,11 @@ Both forms were run side by side at tt on one thread each (`signoff sim signoff/
      - 25.4
 
 The 0.12 ns between the two measured sampling instants is not in the core: the early phase P1E leaves the clock generator, a schematic that both runs share, 0.115 ns later in the merged run (P1E, the stage-1 SE and CLK written at every time point of the first 870 ns of each deck, rerun by hand). At xtrtol 10 the falling CLK edge gets two or three time points and the five gates from CLK to P1E are integrated with steps of 30 to 60 ps, so the instant carries about 0.1 ns of numerical spread, more than the 25 ps that the convergence study met at one setting. The SNDR difference of 0.11 dB is within the spread of that study. A repeat of the merged adc_sine run with `rusage all` took 393 CPU-s, of which 294 s went to loading the devices and 12 s to solving the matrix (KLU, as the converter decks set), so the device count, not the solver, sets the cost. Gear integration instead of the trapezoidal rule, tried on the same deck, took 506 CPU-s with 34,981 time points and 159,732 iterations, and was not kept.
+
+Undecided comparator steps
+--------------------------
+
+With the merged extraction, 3 of the 120 mismatch runs of comparator_levels in the sign-off (tt sample 11, ss_hot samples 14 and 17) ended with "comparator side 1 undecided". The new mismatch draws had put one step of the bisection within microvolts of a level, and the latch, whose long devices decide in 6 to 7.5 ns at 5 mV of overdrive, had not regenerated 15 ns after EVAL. The bench now runs such a step again and reads it 43 ns after EVAL, still inside the evaluation phase, and counts only a latch that is still undecided then as a fault. All three resolved on the second read, and the 30-sample searches at tt and ss_hot give 3-sigma figures within 13.6 and 16.8 mV of plus and minus Vref/4 (`signoff sim signoff/strapipe8.toml comparator_levels --corner C --samples 30`).
 
 Time of the test run
 --------------------
