@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met while building STRAPIPE8, its cause and the fix. Figures name the command and corner that produced them. All figures are from schematic simulations.
+Each note records a design failure met while building STRAPIPE8, its cause and the fix. Figures name the command and corner that produced them. Figures before the section on the drawn comparator are from schematic simulations, and later ones say whether the core was simulated from its schematic or its extraction.
 
 Comparator latch that resets low
 --------------------------------
@@ -154,7 +154,7 @@ Both forms were run side by side at tt on one thread each (`signoff sim signoff/
      - 25.8 (CI run)
      - 25.4
 
-The 0.12 ns between the two measured sampling instants is not in the core: the early phase P1E leaves the clock generator, a schematic that both runs share, 0.115 ns later in the merged run (P1E, the stage-1 SE and CLK written at every time point of the first 870 ns of each deck, rerun by hand). At xtrtol 10 the falling CLK edge gets two or three time points and the five gates from CLK to P1E are integrated with steps of 30 to 60 ps, so the instant carries about 0.1 ns of numerical spread, more than the 25 ps that the convergence study met at one setting. The SNDR difference of 0.11 dB is within the spread of that study. A repeat of the merged adc_sine run with `rusage all` took 393 CPU-s, of which 294 s went to loading the devices and 12 s to solving the matrix (KLU, as the converter decks set), so the device count, not the solver, sets the cost. Gear integration instead of the trapezoidal rule, tried on the same deck, took 506 CPU-s with 34,981 time points and 159,732 iterations, and was not kept.
+The 0.12 ns between the two measured sampling instants is not in the core: the early phase P1E leaves the clock generator, a schematic that both runs share, 0.115 ns later in the merged run (P1E, the stage-1 SE and CLK written at every time point of the first 870 ns of each deck, rerun by hand). At xtrtol 10 the falling CLK edge gets two or three time points and the five gates from CLK to P1E are integrated with steps of 30 to 60 ps, so the instant carries about 0.1 ns of numerical spread, more than the 25 ps that the convergence study met at one setting. The SNDR difference of 0.11 dB is within the spread of that study. A repeat of the merged adc_sine run with `rusage all` took 393 CPU-s, of which 294 s went to loading the devices and 12 s to solving the matrix (KLU, as the converter decks set), so the device count, not the solver, sets the cost. Over the first 870 ns of the same deck the merged netlist took 34.7 CPU-s and the schematic 30.6 CPU-s, with 9,941 and 9,888 iterations, so an iteration of the merged netlist costs 1.13 times the schematic's, where Magic's own cost 2.8 times. Gear integration instead of the trapezoidal rule, tried on the same deck, took 506 CPU-s with 34,981 time points and 159,732 iterations, and was not kept.
 
 Undecided comparator steps
 --------------------------
@@ -164,7 +164,28 @@ With the merged extraction, 3 of the 120 mismatch runs of comparator_levels in t
 Time of the test run
 --------------------
 
-`bash .ci/run` on a clean clone, with an empty HOME, took 41 minutes 56 seconds of wall time on 8 cores and 18,163 CPU-s (303 CPU-minutes) after the core was drawn, and 37 minutes 15 seconds and 16,024 CPU-s (267 CPU-minutes) in a second run of the final commit, measured with `/usr/bin/time -v`. The sign-off configuration of the converter took 2,200 s of it, and its sixteen converter runs, at 10 to 13 CPU-minutes each with the extracted cells, take most of the CPU time. Both figures are over the 30 minutes and 120 CPU-minutes that the project aims at, so a 2-core machine would need about two and a half hours. The bench runs added in this round cost, each at one corner on one thread: adc_overrange about 100 CPU-s on the schematic, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
+`bash .ci/run` on a clean clone, with an empty HOME, measured with `/usr/bin/time -v` on 8 cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the drawn cells
+     - Wall time
+     - CPU time
+   * - Magic's extraction, first run
+     - 41 min 56 s
+     - 18,163 s (303 min)
+   * - Magic's extraction, second run
+     - 37 min 15 s
+     - 16,024 s (267 min)
+   * - merged extraction, stage_core's own bench on Magic's netlist (3 comparator steps undecided, so the run failed)
+     - 19 min 24 s
+     - 7,492 s (125 min)
+   * - merged extraction everywhere but the configurations of comparator_quarter and ota_main
+     - 17 min 48 s
+     - 7,383 s (123 min)
+
+In the last run the sign-off configuration of the converter spent 6,930 CPU-s in its simulations: adc_ripple 2,627 s (8 runs), adc_sine 1,450 s, comparator_levels 1,230 s (120 runs), adc_overrange 556 s, stage_levels 423 s, residue_settle 353 s and the rest under 140 s each (run times read from each run's files). The wall time is within the 30 minutes that the project aims at, and the CPU time is 3 minutes over its 120, so a 2-core machine would need a little over an hour. The sixteen converter runs are two thirds of it, at 330 to 360 CPU-s each. The benches added with the corner items cost, each at one corner on one thread before the core was drawn: adc_overrange about 100 CPU-s, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
 
 Common mode at the record start
 -------------------------------

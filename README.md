@@ -17,23 +17,23 @@ Figures from `signoff run signoff/strapipe8.toml` in CI (`bash .ci/run` on a cle
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
-| SNDR at tt, 64 samples of a 23-cycle sine at -1 dBFS | at least 46 dB | 48.68 dB | tt | core extracted |
-| SNDR at every corner | at least 43 dB | 46.79 to 48.94 dB | ss_cold | core extracted |
+| SNDR at tt, 64 samples of a 23-cycle sine at -1 dBFS | at least 46 dB | 48.79 dB | tt | core extracted |
+| SNDR at every corner | at least 43 dB | 46.46 to 48.94 dB | ss_cold | core extracted |
 | power at tt, both supplies | at most 10 mW | 5.92 mW | tt | core extracted |
 | stage-1 OTA DC gain | at least 60 dB | 67.78 to 72.42 dB | ff_hot | extracted |
 | stage-1 OTA phase margin at beta 0.5 | at least 60 deg | 74.6 to 76.0 deg | ss_cold | extracted |
 | stage-1 OTA CMFB phase margin | at least 60 deg | 67.2 to 71.4 deg | ff_hot | extracted |
 | scaled OTA phase margin at beta 0.5 | at least 60 deg | 76.5 to 79.3 deg | ff_hot | schematic |
 | scaled OTA CMFB phase margin | at least 60 deg | 71.2 to 78.1 deg | ff_hot | schematic |
-| stage-1 residue error 40 ns into the amplify phase | at most 2 mV | 0.02 to 1.80 mV | ss_cold | core extracted |
-| upper comparator level less +Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -16.9 to +19.6 mV | ff_hot | extracted |
-| lower comparator level less -Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -14.8 to +22.1 mV | ss_hot | extracted |
-| supply ripple spur, 2 mismatch samples a corner | at most -50 dBFS | -65.3 to -57.2 dBFS | tt | core extracted |
-| OTA output common mode 2 us after a 1 us supply ramp | at most 20 mV | 16.0 to 25.8 mV, missed | ss_hot | core extracted |
+| stage-1 residue error 40 ns into the amplify phase | at most 2 mV | 0.01 to 1.86 mV | ss_cold | core extracted |
+| upper comparator level less +Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -13.9 to +13.6 mV | ff_hot | extracted |
+| lower comparator level less -Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -15.4 to +16.8 mV | ss_hot | extracted |
+| supply ripple spur, 2 mismatch samples a corner | at most -50 dBFS | -65.3 to -58.9 dBFS | tt | core extracted |
+| OTA output common mode 2 us after a 1 us supply ramp | at most 20 mV | 9.0 to 14.3 mV | ss_hot | core extracted |
 | model agreement, model INL, long model SNDR | | not measured, the model is not built | | |
 | correction logic bench, reset test, slack and route violations | | not measured, not built | | |
 
-adc_sine also prints the stage-1 sampling instant, measured in its own run where the early phase of stage 1 falls, and the SNDR of an ideal quantizer there. The instant is 0.37, 0.66, 0.63 and 0.30 ns after the CLK edge at tt, ss_cold, ss_hot and ff_hot, the ideal figure 48.54, 49.43, 49.90 and 48.69 dB, and the loss against it -0.15, 2.63, 0.96 and 0.23 dB. The first four recorded codes repeat 64 samples later at tt, ss_cold and ss_hot, and one of them differs by 1 LSB at ff_hot. 15 raw digits toggle at tt and ss_cold and 14 at ss_hot and ff_hot, where one of the flash's two outer digits stays constant.
+adc_sine also prints the stage-1 sampling instant, measured in its own run where the early phase of stage 1 falls, and the SNDR of an ideal quantizer there. The instant is 0.49, 0.66, 0.63 and 0.37 ns after the CLK edge at tt, ss_cold, ss_hot and ff_hot, the ideal figure 48.29, 49.43, 49.90 and 48.54 dB, and the loss against it -0.50, 2.97, 0.96 and 0.08 dB. The instant carries about 0.1 ns of numerical spread (design notes, cost of the extracted cells). The first four recorded codes repeat 64 samples later at every corner. 15 raw digits toggle at tt and ss_cold and 14 at ss_hot and ff_hot, where one of the flash's two outer digits stays constant.
 
 The project's own rows, at every corner:
 
@@ -45,18 +45,18 @@ The project's own rows, at every corner:
 | output short closing after the next comparators fire | at least 7 ns | 7.27 to 11.12 ns | ff_hot |
 | in-range code after an over-range sample, against its steady code | at most 1 LSB | 0 LSB | every corner |
 | codes at +1.1 and -1.1 of full scale | 255 and 0 | 255 and 0, D[14] toggling | every corner |
-| stage-2 levels with the real stage 1 | within 50 mV | -6.1 to +9.7 mV | ff_hot |
+| stage-2 levels with the real stage 1 | within 50 mV | -5.3 to +8.8 mV | ff_hot |
 | flash levels with the real stage 6 | within 50 mV | -10.2 to +10.2 mV | ss_cold |
-| stage-1 sampling time constant at 0.9 V | at most 0.5 ns | 0.08 to 0.5001 ns, missed | ss_cold |
+| stage-1 sampling time constant at 0.9 V | at most 0.5 ns | 0.08 to 0.499 ns | ss_cold |
 | level shift for 0.5 fF on one latch node (printed only) | none | 6.2 to 7.2 mV | |
 
-The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 0.03 to 1.80 mV at tt, ss_cold and ff_hot). The CI run took 37 to 42 minutes on 8 cores and 267 to 303 CPU-minutes (two runs), over the 30 minutes and 120 CPU-minutes that the project aims at (see the design notes and signoff/pending).
+The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 0.02 to 1.86 mV at tt, ss_cold and ff_hot). The CI run took 18 minutes on 8 cores and 123 CPU-minutes, within the 30 minutes and over the 120 CPU-minutes that the project aims at (see the design notes and signoff/pending).
 
 The comparator figures rest on the kit's threshold mismatch alone, because its Monte Carlo models leave out current-factor and oxide mismatch.
 
 ## Layout
 
-The stage-1 core is drawn with Magic Tcl from the kit's device generators and wired by hand. Stages 1 and 2 instantiate the same core, and every comparator_quarter of stages 3 to 6 is the drawn cell too. Each drawn cell is checked by `signoff run` on its own configuration of kind analog (zero errors in the kit's KLayout deck and in Magic's full rules, and a netgen match), which simulates Magic's capacitance-only extraction as it is. The converter's benches simulate the same extraction with the parallel fingers of each device merged into one instance that carries their count as its multiplier and mismatch area (`make reduced`, tools/reduce_extracted.py). Every wiring capacitor is kept, and the merged netlist runs about three times faster (design notes, cost of the extracted cells).
+The stage-1 core is drawn with Magic Tcl from the kit's device generators and wired by hand. Stages 1 and 2 instantiate the same core, and every comparator_quarter of stages 3 to 6 is the drawn cell too. Each drawn cell is checked by `signoff run` on its own configuration of kind analog (zero errors in the kit's KLayout deck and in Magic's full rules, and a netgen match). The configurations of comparator_quarter and ota_main simulate Magic's capacitance-only extraction as it is. The converter's benches and the residue bench of stage_core simulate the same extraction with the parallel fingers of each device merged into one instance that carries their count as its multiplier and mismatch area (`make reduced`, tools/reduce_extracted.py). Every wiring capacitor is kept, and the merged netlist runs about three times faster (design notes, cost of the extracted cells).
 
 | Cell | Size | Contents | Own configuration and row |
 |---|---|---|---|
