@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note records a design failure met while building STRAPIPE8, its cause and the fix. Figures name the command and corner that produced them. Figures before the section on the drawn comparator are from schematic simulations, and later ones say whether the core was simulated from its schematic or its extraction.
+Each note records a design failure met while building STRAPIPE8, its cause and the fix. Figures name the command and corner that produced them. Notes written before the stage-1 core was drawn give schematic figures, and later notes say which figures come from the extracted core.
 
 Comparator latch that resets low
 --------------------------------
