@@ -5,6 +5,9 @@ STRAPIPE8 whole converter, 64-sample coherent sine with square ripple on the ana
 .include $ROOT/cells/flash.spice
 .include $ROOT/cells/strapipe8.spice
 .include $ROOT/benches/converter.spice
+
+* the spur needs the record alone
+.param repeats=0
 .include $ROOT/benches/sine_record.spice
 
 * analog supply with 50 mVpp square ripple at 2.5 MHz, 1 ns edges

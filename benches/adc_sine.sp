@@ -5,6 +5,9 @@ STRAPIPE8 whole converter, 64-sample coherent sine at -1 dBFS
 .include $ROOT/cells/flash.spice
 .include $ROOT/cells/strapipe8.spice
 .include $ROOT/benches/converter.spice
+
+* four samples past the record, to show that the loops had settled before it
+.param repeats=4
 .include $ROOT/benches/sine_record.spice
 
 * analog supply

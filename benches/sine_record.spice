@@ -1,10 +1,9 @@
-* record: 23 cycles in 64 samples at 10 MS/s after a pre-roll of 8 cycles, then four samples more,
-* which must repeat the first four because the record is coherent. stage 1 samples on the falling
+* record: 23 cycles in 64 samples at 10 MS/s after a pre-roll of 8 cycles, then the deck's repeats
+* more, which must repeat the first ones because the record is coherent. stage 1 samples on the falling
 * CLK edges of benches/converter.spice, whose timing parameters it reads.
 .param fin=3.59375meg
 .param amplitude={0.5*10**(-1/20)}
 .param samples=64
-.param repeats=4
 .param signal_bin=23
 
 * the sine's phase (degrees) is set at the stage-1 sampling instant measured at tt (early phase

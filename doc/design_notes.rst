@@ -122,7 +122,7 @@ Cost of the extracted cells
 
 With the stage-1 and stage-2 cores, ota_main and every comparator_quarter simulated from Magic's extraction, adc_sine at tt took 715 CPU-s against 258 CPU-s for the same deck on the schematic, with the same 19,317 time points and 90,525 Newton iterations (`signoff sim signoff/strapipe8.toml adc_sine --corner tt --samples 0`, with and without `--schematic`, run side by side on one thread each). Each iteration cost 2.8 times as much, because Magic writes every finger of a drawn device as a device of its own (a 300 um tail becomes 60 devices, each comparator leg 16 unit fingers and 4 dummies), and the load time of the devices is most of an iteration.
 
-The benches now simulate a merged form of the same extraction, written by tools/reduce_extracted.py from Magic's netlist and named in the extracted keys of signoff/strapipe8.toml (`make reduced`). Fingers of one model and size whose terminals join the same nets become one instance with m = N, and with mult = N (mf = N for a MIM unit), the parameter by which the kit's mismatch models divide the device area, so the one threshold draw of a merged device has the spread of the mean of its fingers' independent draws; what the merge drops is the spread between the fingers of one group, which moves their summed current only in second order. Dummies whose drain, gate and source are one net are dropped. Every wiring capacitor and every resistor is kept as Magic extracted it. stage_core goes from 531 devices to 122 instances, ota_main from 291 to 32 and comparator_quarter from 82 to 32. The configurations of ota_main and comparator_quarter still simulate Magic's own netlist, so every sign-off runs ota_main_loop on both forms at tt, ss_cold and ff_hot, and the drawn comparator on Magic's netlist in comparator_unit. The configuration of stage_core simulates the merged netlist too, because its residue bench cost 670 CPU-s on Magic's netlist in a sign-off run, and `-D merged=` gives Magic's own for `make reduced`.
+The benches now simulate a merged form of the same extraction, written by tools/reduce_extracted.py from Magic's netlist and named in the extracted keys of signoff/strapipe8.toml (`make reduced`). Fingers of one model and size whose terminals join the same nets become one instance with m = N, and with mult = N (mf = N for a MIM unit), the parameter by which the kit's mismatch models divide the device area, so the one threshold draw of a merged device has the spread of the mean of its fingers' independent draws; what the merge drops is the spread between the fingers of one group, which moves their summed current only in second order. Dummies whose drain, gate and source are one net are dropped. Every wiring capacitor and every resistor is kept as Magic extracted it. stage_core goes from 531 devices to 122 instances, ota_main from 291 to 32 and comparator_quarter from 82 to 32. The configurations of ota_main and comparator_quarter still simulate Magic's own netlist, so every sign-off runs ota_main_loop on both forms at tt, ss_cold and ff_hot, and the drawn comparator on Magic's netlist in comparator_unit. The configuration of stage_core simulates the merged netlist too, because its residue bench cost 670 CPU-s on Magic's netlist in a sign-off run, and runs it at ss_cold alone, where the residue settles last, because the converter's configuration runs the same bench on the same netlist at all four corners. `-D merged=` gives Magic's own netlist for `make reduced`.
 
 Both forms were run side by side at tt on one thread each (`signoff sim signoff/strapipe8.toml BENCH --corner tt --samples 0`, and the same with a copy of the configuration without the extracted keys), while up to eight simulations shared the machine:
 
