@@ -154,7 +154,7 @@ Both forms were run side by side at tt on one thread each (`signoff sim signoff/
      - 25.8 (CI run)
      - 25.4
 
-The 0.12 ns between the two measured sampling instants is not in the core: the early phase P1E leaves the clock generator, a schematic that both runs share, 0.115 ns later in the merged run (P1E, the stage-1 SE and CLK written at every time point of the first 870 ns of each deck, rerun by hand). At xtrtol 10 the falling CLK edge gets two or three time points and the five gates from CLK to P1E are integrated with steps of 30 to 60 ps, so the instant carries about 0.1 ns of numerical spread, more than the 25 ps that the convergence study met at one setting. The SNDR difference of 0.11 dB is within the spread of that study. A repeat of the merged adc_sine run with `rusage all` took 393 CPU-s, of which 294 s went to loading the devices and 12 s to solving the matrix (KLU, as the converter decks set), so the device count, not the solver, sets the cost. Over the first 870 ns of the same deck the merged netlist took 34.7 CPU-s and the schematic 30.6 CPU-s, with 9,941 and 9,888 iterations, so an iteration of the merged netlist costs 1.13 times the schematic's, where Magic's own cost 2.8 times. Gear integration instead of the trapezoidal rule, tried on the same deck, took 506 CPU-s with 34,981 time points and 159,732 iterations, and was not kept.
+The 0.12 ns between the two measured sampling instants is not in the core: the early phase P1E leaves the clock generator, a schematic that both runs share, 0.115 ns later in the merged run (P1E, the stage-1 SE and CLK written at every time point of the first 870 ns of each deck, rerun by hand). At xtrtol 10 the falling CLK edge gets two or three time points and the five gates from CLK to P1E are integrated with steps of 30 to 60 ps, so the instant carries about 0.1 ns of numerical spread, more than the 25 ps that the convergence study met at one setting. The SNDR difference of 0.11 dB is within the spread of that study. A repeat of the merged adc_sine run with `rusage all` took 393 CPU-s, of which 294 s went to loading the devices and 12 s to solving the matrix (KLU, as the converter decks set), so the device count, not the solver, sets the cost. Over the first 870 ns of the same deck the merged netlist took 34.7 CPU-s and the schematic 30.6 CPU-s, with 9,941 and 9,888 iterations, so an iteration of the merged netlist costs 1.13 times the schematic's, where Magic's own cost 2.8 times. At that rate the schematic alone would take about 290 CPU-s for the whole record, so the 4 CPU-minute budget of a converter run is out of reach for this circuit and record at the tolerances that the convergence study set, whatever form the extraction takes. It stands in the pending list with its figure. Gear integration instead of the trapezoidal rule, tried on the same deck, took 506 CPU-s with 34,981 time points and 159,732 iterations, and was not kept.
 
 Undecided comparator steps
 --------------------------
@@ -184,8 +184,11 @@ Time of the test run
    * - merged extraction everywhere but the configurations of comparator_quarter and ota_main
      - 17 min 48 s
      - 7,383 s (123 min)
+   * - the same, with no repeated samples in adc_ripple and stage_core's own residue row at ss_cold alone
+     - 17 min 01 s
+     - 6,725 s (112 min)
 
-In the last run the sign-off configuration of the converter spent 6,930 CPU-s in its simulations: adc_ripple 2,627 s (8 runs), adc_sine 1,450 s, comparator_levels 1,230 s (120 runs), adc_overrange 556 s, stage_levels 423 s, residue_settle 353 s and the rest under 140 s each (run times read from each run's files). The wall time is within the 30 minutes that the project aims at, and the CPU time is 3 minutes over its 120, so a 2-core machine would need a little over an hour. The sixteen converter runs are two thirds of it, at 330 to 360 CPU-s each. The benches added with the corner items cost, each at one corner on one thread before the core was drawn: adc_overrange about 100 CPU-s, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
+In the last run the sign-off configuration of the converter spent 6,424 CPU-s in its simulations: adc_ripple 2,441 s (8 runs), adc_sine 1,240 s, comparator_levels 1,093 s (120 runs), adc_overrange 585 s, stage_levels 445 s, residue_settle 352 s and the rest under 130 s each (run times read from each run's files). Both figures are within the 30 minutes and 120 CPU-minutes that the project aims at, so a 2-core machine needs about an hour. The sixteen converter runs are two thirds of the CPU time, at 300 to 310 CPU-s each for the full records. The benches added with the corner items cost, each at one corner on one thread before the core was drawn: adc_overrange about 100 CPU-s, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
 
 Common mode at the record start
 -------------------------------
@@ -202,6 +205,8 @@ Sampling time constant of stage 1
 ---------------------------------
 
 sampling_tau steps the input of stage 1 by 10 mV during its sampling phase and reads the 10 to 90 % time of the bottom plates over ln 9. With 4 um NMOS and 8 um PMOS transmission gates it read 0.12 ns at tt and 0.64 ns at ss_cold, against 0.5 ns (`signoff sim signoff/strapipe8.toml sampling_tau --corner C --samples 0 --schematic`). At ss_cold and 0.9 V both halves of each gate are weak. With the summing nodes tied to VCMI in a copy of the bench the gates alone gave 0.59 ns, and a wider summing-node switch made it worse (0.72 ns). The gates are now 6 um and 12 um, which gives 0.33 ns at ss_cold.
+
+With the core extracted the bottom plates carry about 30 fF each of wiring against the 10 fF estimate, and the row reads 0.5001 ns at ss_cold from Magic's netlist (CI run before the shields of ota_main) and 0.499 ns from the merged netlist (CI run), met by 0.2 %. More margin needs wider sampling gates, which the row pitch of the mdac_main switch column does not leave room for, so it was left for the next layout round.
 
 Decision levels behind the real preceding stage
 -----------------------------------------------

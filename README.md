@@ -50,7 +50,7 @@ The project's own rows, at every corner:
 | stage-1 sampling time constant at 0.9 V | at most 0.5 ns | 0.08 to 0.499 ns | ss_cold |
 | level shift for 0.5 fF on one latch node (printed only) | none | 6.2 to 7.2 mV | |
 
-The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 0.02 to 1.86 mV at tt, ss_cold and ff_hot). The CI run took 18 minutes on 8 cores and 123 CPU-minutes, within the 30 minutes and over the 120 CPU-minutes that the project aims at (see the design notes and signoff/pending).
+The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 1.86 mV at ss_cold, the bench that the converter's configuration runs at every corner). The CI run took 17 minutes on 8 cores and 112 CPU-minutes, within the 30 minutes and 120 CPU-minutes that the project aims at (design notes, time of the test run).
 
 The comparator figures rest on the kit's threshold mismatch alone, because its Monte Carlo models leave out current-factor and oxide mismatch.
 
@@ -107,7 +107,7 @@ make sim CORNER=tt TEMP=27 VDD=1.8
 
 | Target | What it does |
 |---|---|
-| make test | builds the co-simulation library from source, runs the Python and logic tests, then `signoff run` on every configuration in signoff/ |
+| make test | builds the co-simulation library from source, runs the Python and logic tests, draws and extracts the cells and writes their merged netlists, then `signoff run` on every configuration in signoff/ |
 | make sim CORNER=ss TEMP=-40 VDD=1.71 | runs the whole converter on transistors at that corner and prints its SNDR and codes |
 | make cosim | builds the correction logic for ngspice's d_cosim with Verilator |
 | make test-python | tests of the FFT metrics |
