@@ -92,17 +92,11 @@ drc lvs: layout
 # Magic's extraction of each drawn cell, by the configurations of kind analog, is reduced to the
 # netlist that signoff/strapipe8.toml names in its extracted keys: parallel fingers merged with
 # their mismatch area, shorted dummies dropped, every wiring capacitor kept
-# (tools/reduce_extracted.py). a configuration that simulates the merged netlist itself gives
-# Magic's own with -D merged=.
+# (tools/reduce_extracted.py)
 REDUCED_CELLS := $(shell sed -n 's|^extracted *= *"build/reduced/\(.*\)\.spice"|\1|p' signoff/strapipe8.toml)
 
 reduced: layout
-	@test -n "$(ANALOG_CONFIGS)" || { echo "$@: no configuration of kind analog in signoff/"; exit 1; }
-	@for config in $(ANALOG_CONFIGS); do \
-	  own=$$(grep -qs '^merged *=' $$config && echo "-D merged="); \
-	  echo "signoff extract $$config $$own --to build/magic"; \
-	  signoff extract $$config $$own --to build/magic || exit 1; \
-	done
+	$(call for_each_config,$(ANALOG_CONFIGS),signoff extract,--to build/magic)
 	@mkdir -p build/reduced
 	@for cell in $(REDUCED_CELLS); do \
 	  python3 tools/reduce_extracted.py build/magic/$$cell.spice build/reduced/$$cell.spice || exit 1; \

@@ -1,6 +1,6 @@
-* record: 23 cycles in 64 samples at 10 MS/s after a pre-roll of 8 cycles, then the deck's repeats
-* more, which must repeat the first ones because the record is coherent. stage 1 samples on the falling
-* CLK edges of benches/converter.spice, whose timing parameters it reads.
+* record: 23 cycles in 64 samples at 10 MS/s after a pre-roll of 8 cycles, then the deck's
+* repeats, which must repeat the first samples because the record is coherent. stage 1 samples on
+* the falling CLK edges of benches/converter.spice, whose timing parameters it reads.
 .param fin=3.59375meg
 .param amplitude={0.5*10**(-1/20)}
 .param samples=64

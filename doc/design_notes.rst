@@ -122,7 +122,7 @@ Cost of the extracted cells
 
 With the stage-1 and stage-2 cores, ota_main and every comparator_quarter simulated from Magic's extraction, adc_sine at tt took 715 CPU-s against 258 CPU-s for the same deck on the schematic, with the same 19,317 time points and 90,525 Newton iterations (`signoff sim signoff/strapipe8.toml adc_sine --corner tt --samples 0`, with and without `--schematic`, run side by side on one thread each). Each iteration cost 2.8 times as much, because Magic writes every finger of a drawn device as a device of its own (a 300 um tail becomes 60 devices, each comparator leg 16 unit fingers and 4 dummies), and the load time of the devices is most of an iteration.
 
-The benches now simulate a merged form of the same extraction, written by tools/reduce_extracted.py from Magic's netlist and named in the extracted keys of signoff/strapipe8.toml (`make reduced`). Fingers of one model and size whose terminals join the same nets become one instance with m = N, and with mult = N (mf = N for a MIM unit), the parameter by which the kit's mismatch models divide the device area, so the one threshold draw of a merged device has the spread of the mean of its fingers' independent draws; what the merge drops is the spread between the fingers of one group, which moves their summed current only in second order. Dummies whose drain, gate and source are one net are dropped. Every wiring capacitor and every resistor is kept as Magic extracted it. stage_core goes from 531 devices to 122 instances, ota_main from 291 to 32 and comparator_quarter from 82 to 32. The configurations of ota_main and comparator_quarter still simulate Magic's own netlist, so every sign-off runs ota_main_loop on both forms at tt, ss_cold and ff_hot, and the drawn comparator on Magic's netlist in comparator_unit. The configuration of stage_core simulates the merged netlist too, because its residue bench cost 670 CPU-s on Magic's netlist in a sign-off run, and runs it at ss_cold alone, where the residue settles last, because the converter's configuration runs the same bench on the same netlist at all four corners. `-D merged=` gives Magic's own netlist for `make reduced`.
+The benches now simulate a merged form of the same extraction, written by tools/reduce_extracted.py from Magic's netlist and named in the extracted keys of signoff/strapipe8.toml (`make reduced`). Fingers of one model and size whose terminals join the same nets become one instance with m = N, and with mult = N (mf = N for a MIM unit), the parameter by which the kit's mismatch models divide the device area, so the one threshold draw of a merged device has the spread of the mean of its fingers' independent draws; what the merge drops is the spread between the fingers of one group, which moves their summed current only in second order. Dummies whose drain, gate and source are one net are dropped. Every wiring capacitor and every resistor is kept as Magic extracted it. stage_core goes from 531 devices to 122 instances, ota_main from 291 to 32 and comparator_quarter from 82 to 32. The configurations of kind analog still simulate Magic's own netlist, so every sign-off runs ota_main_loop on both forms at tt, ss_cold and ff_hot, residue_settle on both at ss_cold, and the drawn comparator on Magic's netlist in comparator_unit. The configuration of stage_core runs its residue bench on Magic's netlist at ss_cold alone, where the residue settles last, because it cost 670 CPU-s at three corners and the converter's configuration runs the same bench on the merged netlist at all four (1.858 mV from Magic's netlist against 1.856 mV from the merged one at ss_cold in the sign-off run).
 
 Both forms were run side by side at tt on one thread each (`signoff sim signoff/strapipe8.toml BENCH --corner tt --samples 0`, and the same with a copy of the configuration without the extracted keys), while up to eight simulations shared the machine:
 
@@ -308,6 +308,8 @@ With the core extracted, the output common mode of ota_main in the start-up benc
 The second result shows that the start-up figure of ota_small depends on the path of the start-up transient and not only on the circuit, which must be understood before the steal device of ota_main is redrawn. Neither change was taken into the cells.
 
 The third attempt looked for what extraction adds. The start-up deck of the sign-off run at ss_hot, rerun by hand for 6 us, holds the error at -25.4 to -25.7 mV from 2 to 6 us, so the loop has settled and the error is static. Rerunning the deck with groups of the extracted wiring capacitors of stage_core deleted gave: all wiring capacitors deleted 12.5 mV (the schematic's 12.2 mV); only those between a clock net and any other net deleted 13.2 mV; only those at the CMFB node 22.4 mV; only those between clock nets and the bottom plates of the two switched CMFB capacitors 16.0 mV; those at VBN, VCMI, VCM, the OTA outputs, the summing nodes or the first-stage outputs 25.3 to 26.1 mV, no better. The phase wires PH1, PH1B, PH2 and SHB of ota_main ran in metal 2 straight under the metal-3 bottom plates of the switched capacitors, 0.6 to 1 fF of coupling a plate and phase, and each clock edge that reaches a plate while its switches open moves the charge that the capacitor carries from one phase to the next. The fix is in the layout alone: the phase wires drop to metal 1 under the capacitors, a metal-2 shield on VCM (and VBN at the left end) lies between them and the plates, and SHB climbs to the output short in metal 2 instead of the metal-3 riser that ran beside a bottom-plate wire. The clock coupling of each bottom plate fell from 2.4 to 2.9 fF to 0.4 to 0.6 fF, and the start-up error of ota_main is now 10.5, 9.0, 14.3 and 10.6 mV at tt, ss_cold, ss_hot and ff_hot, that of ota_small 2.7, 2.4, 7.8 and 5.1 mV (`signoff sim signoff/strapipe8.toml startup --corner C --samples 0`, core from its merged extraction). The row is met; the remaining 1.6 fF from the phases to the CMFB node itself, mostly PH1 and PH1B in equal parts, accounts for about 3 mV of what is left.
+
+The start-up deck at ss_hot with the shielded core, rerun by hand to 6 us with the CMFB nodes written out, shows the sequence. The supplies are up at 1 us, the output common mode of ota_main is still 343 mV above VCM at 1.2 us and 118 mV at 1.5 us, crosses VCM near 2 us and holds at -14.4 to -14.9 mV from 3 to 6 us, so the 3 us figure is settled. While the supplies ramp, the floating CMFB node and the top plate of its switched capacitor are pushed to -0.31 and -0.35 V, where the switches' junctions clamp them. In operation the CMFB node sits at 0.83 to 0.88 V and the bottom plates swing 0.73 to 0.99 V, inside the rails.
 
 Node ranges at tt
 -----------------

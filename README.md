@@ -50,13 +50,13 @@ The project's own rows, at every corner:
 | stage-1 sampling time constant at 0.9 V | at most 0.5 ns | 0.08 to 0.499 ns | ss_cold |
 | level shift for 0.5 fF on one latch node (printed only) | none | 6.2 to 7.2 mV | |
 
-The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 1.86 mV at ss_cold, the bench that the converter's configuration runs at every corner). The CI run took 17 minutes on 8 cores and 112 CPU-minutes, within the 30 minutes and 120 CPU-minutes that the project aims at (design notes, time of the test run).
+The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 1.86 mV at ss_cold from Magic's own netlist, the bench that the converter's configuration runs at every corner on the merged one). The CI run took 17 minutes on 8 cores and 112 CPU-minutes, within the 30 minutes and 120 CPU-minutes that the project aims at (design notes, time of the test run).
 
 The comparator figures rest on the kit's threshold mismatch alone, because its Monte Carlo models leave out current-factor and oxide mismatch.
 
 ## Layout
 
-The stage-1 core is drawn with Magic Tcl from the kit's device generators and wired by hand. Stages 1 and 2 instantiate the same core, and every comparator_quarter of stages 3 to 6 is the drawn cell too. Each drawn cell is checked by `signoff run` on its own configuration of kind analog (zero errors in the kit's KLayout deck and in Magic's full rules, and a netgen match). The configurations of comparator_quarter and ota_main simulate Magic's capacitance-only extraction as it is. The converter's benches and the residue bench of stage_core simulate the same extraction with the parallel fingers of each device merged into one instance that carries their count as its multiplier and mismatch area (`make reduced`, tools/reduce_extracted.py). Every wiring capacitor is kept, and the merged netlist runs about three times faster (design notes, cost of the extracted cells).
+The stage-1 core is drawn with Magic Tcl from the kit's device generators and wired by hand. Stages 1 and 2 instantiate the same core, and every comparator_quarter of stages 3 to 6 is the drawn cell too. Each drawn cell is checked by `signoff run` on its own configuration of kind analog (zero errors in the kit's KLayout deck and in Magic's full rules, and a netgen match). These configurations simulate Magic's capacitance-only extraction as it is. The converter's benches simulate the same extraction with the parallel fingers of each device merged into one instance that carries their count as its multiplier and mismatch area (`make reduced`, tools/reduce_extracted.py). Every wiring capacitor is kept, and the merged netlist runs about three times faster (design notes, cost of the extracted cells).
 
 | Cell | Size | Contents | Own configuration and row |
 |---|---|---|---|
