@@ -184,11 +184,14 @@ Time of the test run
    * - merged extraction everywhere but the configurations of comparator_quarter and ota_main
      - 17 min 48 s
      - 7,383 s (123 min)
-   * - the same, with no repeated samples in adc_ripple and stage_core's own residue row at ss_cold alone
+   * - the same, with no repeated samples in adc_ripple and stage_core's own residue row at ss_cold alone on the merged netlist
      - 17 min 01 s
      - 6,725 s (112 min)
+   * - the same, with stage_core's own residue row at ss_cold on Magic's netlist
+     - 22 min 20 s
+     - 8,025 s (134 min)
 
-In the last run the sign-off configuration of the converter spent 6,424 CPU-s in its simulations: adc_ripple 2,441 s (8 runs), adc_sine 1,240 s, comparator_levels 1,093 s (120 runs), adc_overrange 585 s, stage_levels 445 s, residue_settle 352 s and the rest under 130 s each (run times read from each run's files). Both figures are within the 30 minutes and 120 CPU-minutes that the project aims at, so a 2-core machine needs about an hour. The sixteen converter runs are two thirds of the CPU time, at 300 to 310 CPU-s each for the full records. The benches added with the corner items cost, each at one corner on one thread before the core was drawn: adc_overrange about 100 CPU-s, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
+In the run at 112 CPU-minutes the sign-off configuration of the converter spent 6,424 CPU-s in its simulations: adc_ripple 2,441 s (8 runs), adc_sine 1,240 s, comparator_levels 1,093 s (120 runs), adc_overrange 585 s, stage_levels 445 s, residue_settle 352 s and the rest under 130 s each (run times read from each run's files). In the last run the same converter decks, unchanged, took 394 to 397 CPU-s each against 305 to 310 s, so the machine's speed moved by about 28 % between the two runs, and the CPU time of `make test` is 112 to 134 minutes for this tree. Stage_core's own row on Magic's netlist adds about 220 CPU-s and, since it runs alone before the converter's configuration, about 3.5 minutes of wall time. The wall time stays within the 30 minutes that the project aims at. The CPU time is not reliably within its 120 minutes, and stands in the pending list. The sixteen converter runs are two thirds of it. The benches added with the corner items cost, each at one corner on one thread before the core was drawn: adc_overrange about 100 CPU-s, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
 
 Common mode at the record start
 -------------------------------

@@ -50,7 +50,7 @@ The project's own rows, at every corner:
 | stage-1 sampling time constant at 0.9 V | at most 0.5 ns | 0.08 to 0.499 ns | ss_cold |
 | level shift for 0.5 fF on one latch node (printed only) | none | 6.2 to 7.2 mV | |
 
-The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 1.86 mV at ss_cold from Magic's own netlist, the bench that the converter's configuration runs at every corner on the merged one). The CI run took 17 minutes on 8 cores and 112 CPU-minutes, within the 30 minutes and 120 CPU-minutes that the project aims at (design notes, time of the test run).
+The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 1.86 mV at ss_cold from Magic's own netlist, the bench that the converter's configuration runs at every corner on the merged one). The CI runs took 17 to 22 minutes on 8 cores and 112 to 134 CPU-minutes, within the 30 minutes and not reliably within the 120 CPU-minutes that the project aims at (design notes, time of the test run, and signoff/pending).
 
 The comparator figures rest on the kit's threshold mismatch alone, because its Monte Carlo models leave out current-factor and oxide mismatch.
 
