@@ -28,7 +28,7 @@ SIGNOFF_CORNER_tt := tt
 SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
 
-.PHONY: all cosim test test-logic test-python signoff sim layout drc lvs reduced pex
+.PHONY: all cosim test test-logic test-python signoff sim model correct datasheet layout drc lvs reduced pex
 
 all: cosim
 
@@ -68,6 +68,37 @@ sim: $(COSIM_LIB)
 	  --at temp=$(TEMP) --at vdd=$(VDD) --at vddd=$(VDD)
 	@record=$$(ls -t $$(find $(SIM_DIR) -name adc_record.txt) | head -n 1); \
 	  python3 tools/adc_metrics.py $$record --timing $$(dirname $$record)/adc_timing.txt --vdd $(VDD) --codes
+
+# the model bench at one corner: block benches, the transistor converter and the model
+model: $(COSIM_LIB) reduced
+	@test -n "$(SIGNOFF_CORNER_$(CORNER))" || { echo "model: no corner '$(CORNER)' in the kit's set tt, ss, ff"; exit 1; }
+	signoff sim signoff/strapipe8.toml model --corner $(SIGNOFF_CORNER_$(CORNER)) --samples 0 \
+	  --at temp=$(TEMP) --at vdd=$(VDD) --at vddd=$(VDD)
+
+# real-number model of the converter; the package comes first because Icarus resolves imports
+# while it parses
+MODEL_SOURCES := model/model_parameters.sv model/pipeline_stage.sv model/flash_quantizer.sv \
+  model/strapipe8_model.sv rtl/correction.sv
+CORRECT_DIR = $(or $(SIGNOFF_DIR),build/correct)
+
+# compiles testbench $(1) from $(2), runs it with $(3) and fails unless it prints figure $(4).
+# vvp exits 0 when a testbench stops without its figure, hence the test of the log.
+run_logic_bench = iverilog -g2012 -s $(1) -o $(CORRECT_DIR)/$(1).vvp $(2) && \
+	{ vvp -n $(CORRECT_DIR)/$(1).vvp $(3) >$(CORRECT_DIR)/$(1).log 2>&1; status=$$?; \
+	  cat $(CORRECT_DIR)/$(1).log; test $$status -eq 0; } && \
+	grep -q '^$(4) = [0-9][0-9]*$$' $(CORRECT_DIR)/$(1).log || \
+	{ echo "correct: $(1) failed or printed no $(4)"; exit 1; }
+
+# the correction bench around the model, then the reset test of the logic alone
+correct:
+	@mkdir -p $(CORRECT_DIR)
+	@$(call run_logic_bench,correction_bench,$(MODEL_SOURCES) model/correction_bench.sv,+params=tests/cases/model_offsets.txt,failures)
+	@$(call run_logic_bench,reset_test,rtl/correction.sv model/reset_test.sv,,unknown_outputs)
+
+# the performance table and plots of doc/datasheet.rst from the sign-off run in build/signoff
+datasheet:
+	@test -f $(LAYOUT_DIR)/stage_core.mag || $(MAKE) layout
+	python3 tools/datasheet.py build/signoff
 
 layout: $(LAYOUT_CELLS:%=$(LAYOUT_DIR)/%.mag)
 

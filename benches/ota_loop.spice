@@ -172,6 +172,14 @@ echo "pair_margin_mv = $&pair_margin_mv"
 let tail_margin_mv = $tail_margin * 1e3
 echo "tail_margin_mv = $&tail_margin_mv"
 
+* output noise of the amplify phase, closed loop with the next stage's load, an estimate for the
+* model from this small-signal analysis. it is integrated from 1 khz, one bin of a 4096-sample
+* record, to 1 ghz, above which the next stage's sampling switch filters it
+noise v(outp, outn) vbreakp dec 10 1k 1g
+* the integrated noise plot is the current one after the analysis
+let output_noise_uv = onoise_total * 1e6
+echo "output_noise_uv = $&output_noise_uv"
+
 * open-loop gain at each end of the residue swing, output pins over input pins at 10 hz
 set gain_min = 1e9
 foreach level -0.5 0.5
@@ -219,6 +227,10 @@ echo "ugf_mhz = $&ugf_mhz"
 let beta_gbw_mhz = f_ten * 10 / 1e6
 echo "beta_gbw_mhz = $&beta_gbw_mhz"
 
+* loop gain record for the datasheet
+let loop_db = db(loop)
+wrdata ota_loop_gain.txt loop_db loop_phase
+
 * common-mode loop, broken at the cmfb node. the node is forced, then forced again with both
 * outputs grounded in ac. it is driven only through capacitors, so the second run gives its own
 * admittance y, the returned voltage is v - i1 / y, and the loop gain is i1 / i2 - 1
@@ -239,5 +251,6 @@ let cm_pm_deg = 180 + cm_phase_at_ugf
 echo "cm_pm_deg = $&cm_pm_deg"
 let cm_ugf_mhz = cm_ugf / 1e6
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
+
 .endc
 .end

@@ -4,7 +4,6 @@ stage-1 amplifier in its amplify-phase loop at a feedback factor of 0.5
 .include ../cells/ota_main.spice
 .include ../cells/bias.spice
 .include ../cells/comparator_quarter.spice
-.param vdd=1.8 vddd=1.8
 
 * stage-1 switch and capacitor sizes, the next stage is stage 2 of the same sizes
 .param wn=4 wp=8 cunit=10 wreset=1

@@ -4,7 +4,6 @@ stage-3 amplifier in its amplify-phase loop at a feedback factor of 0.5
 .include ../cells/ota_small.spice
 .include ../cells/bias.spice
 .include ../cells/comparator_quarter.spice
-.param vdd=1.8 vddd=1.8
 
 * stage-3 switch and capacitor sizes, the next stage is stage 4 of the same sizes
 .param wn=2 wp=4 cunit=7.07 wreset=0.5

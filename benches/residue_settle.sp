@@ -68,6 +68,7 @@ let fast_digit = vector(cycles)
 * fast run, residue 40 ns after p2 rises
 tran 1n 1.85u
 let rd = v(r1p) - v(r1n)
+wrdata residue_waveform.txt rd v(p2)
 let k = first
 while k <= last
   let edge = (k + 0.5) * 100e-9

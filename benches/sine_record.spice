@@ -43,6 +43,7 @@ let half_supply = logic_supply / 2
 meas tran instant when v(xadc.xs1.se)=$&half_supply fall=1 from=$&search_from
 let instant_ns = (instant - first_edge) * 1e9
 echo "instant_ns = $&instant_ns"
+echo "input_phase_deg = $&phase"
 let sample_phase = 2 * pi * fin * instant + phase * pi / 180
 
 * output common mode of each ota around the first recorded sample. cm_error_mv is read while the

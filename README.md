@@ -65,7 +65,7 @@ The stage-1 core is drawn with Magic Tcl from the kit's device generators and wi
 | ota_main | 82.0 x 94.0 um | ABBA input pair of 10 um fingers, mirrored second stage, Miller capacitors and nulling resistors, sources and loads as matched unit fingers | signoff/ota_main.toml, DC gain at least 60 dB |
 | stage_core | 208.0 x 102.6 um | mdac_main, ota_main and both comparators, wired with equal input and summing-node wires | signoff/stage_core.toml, residue error at most 2 mV |
 
-![stage_core](doc/stage_core.png)
+![stage_core](doc/plots/stage_core.png)
 
 ## Ports
 
@@ -90,15 +90,17 @@ The stage-1 core is drawn with Magic Tcl from the kit's device generators and wi
 | cells | one SPICE subcircuit a file, leaf cells, the stage-1 core stage_core and the wiring levels stage_main, stage_small, flash and strapipe8 |
 | layout | one Magic Tcl script a drawn cell, built from the kit's device generators |
 | rtl | correction logic and its co-simulation wrapper |
+| model | real-number SystemVerilog model of the converter, its runner and the testbenches of the correction logic |
+| flow | OpenROAD flow script, configuration and constraints of the correction logic |
 | benches | ngspice decks that signoff runs |
-| tools | FFT metrics of the converter record |
+| tools | FFT metrics of the converter record, the merge of extracted netlists, the model bench and the datasheet generator |
 | tests | tests of the metrics and of the correction logic, with their cases, and the planted faults |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review, design notes and the plot of the drawn core |
+| doc | datasheet and its plots, design review and design notes |
 
 ## Use
 
-The project needs the machine's EDA tools (ngspice with XSPICE and d_cosim, Verilator, the sky130A PDK under $PDK_ROOT) and `signoff`, the sign-off command. Only the last line SIGNOFF PASS of `signoff run` is signed off. On a fresh machine two commands set up and run everything:
+The project needs the machine's EDA tools (ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts under $FLOW_HOME, the sky130A PDK under $PDK_ROOT) and `signoff`, the sign-off command. Only the last line SIGNOFF PASS of `signoff run` is signed off. On a fresh machine two commands set up and run everything:
 
 ```
 bash .ci/run        # installs what the tests use, then make test
@@ -116,5 +118,7 @@ make sim CORNER=tt TEMP=27 VDD=1.8
 | make drc, make lvs | `signoff run` with `--only drc` or `--only lvs` on every configuration of kind analog |
 | make reduced | extracts the drawn cells with Magic and writes the merged netlists that the converter's benches simulate |
 | make pex | makes the merged netlists and runs the whole converter with them at tt, printing its SNDR |
+| make model CORNER=tt TEMP=27 VDD=1.8 | runs the model bench at that corner: the block benches that give the model its parameters, the whole converter on the adc_sine record, and the model beside it |
+| make correct | runs the self-checking correction bench around the model and the reset test of the correction logic in Icarus |
+| make datasheet | writes the datasheet's performance table and plots (doc/datasheet_table.rst, doc/plots) from the sign-off run in build/signoff |
 
-The targets model and correct are not built yet and stand in signoff/pending.
