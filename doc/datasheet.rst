@@ -202,7 +202,7 @@ The table is generated from a run of `signoff run signoff/strapipe8.toml` at the
 
 Rows with mismatch samples use fixed seeds. For a row of mean and 3 sigma, Min is the lowest mean less 3 sigma and Max the highest mean plus 3 sigma over the corners, and Typ is the mean at tt. For the supply spur every sample must hold, so each corner gives the worse of its two samples.
 
-The Source column names the netlist behind each figure. "Extracted core" means that the drawn cells (stage_core in stages 1 and 2, ota_main in the amplifier bench and every comparator_quarter) are simulated from their extraction, with parallel fingers merged and every wiring capacitor kept, and that the bias, clock generator, switch drivers, stages 3 to 6 apart from their comparators and the flash are schematics. "Schematic" figures come from benches without a drawn cell, "model" from the real-number model, "RTL" from the logic bench and "routed logic" from the place-and-route flow. Transistor figures carry no device noise, because ngspice's devices are silent in transient. A row printed as not measured has no figure in the run, because its bench is not built yet (the model, the correction logic bench and its flow stand in the pending list).
+The Source column names the netlist behind each figure. "Extracted core" means that the drawn cells (stage_core in stages 1 and 2, ota_main in the amplifier bench and every comparator_quarter) are simulated from their extraction, with parallel fingers merged and every wiring capacitor kept, and that the bias, clock generator, switch drivers, stages 3 to 6 apart from their comparators and the flash are schematics. "Schematic" figures come from benches without a drawn cell, "model" from the real-number model, "RTL" from the logic bench and "routed logic" from the place-and-route flow. Transistor figures carry no device noise, because ngspice's devices are silent in transient. A row printed as not measured had no figure in the run.
 
 .. include:: datasheet_table.rst
 
@@ -231,7 +231,9 @@ Every plot is drawn by tools/datasheet.py from the same sign-off run as the tabl
 
    The stage-1 core as drawn, written to GDS by Magic from its layout script and drawn by KLayout in the kit's layer colours. The amplifier is on the right, the capacitor array in the middle and the two comparators on the left.
 
-The model bench is not built yet, so the INL and DNL plot of the model's code histogram is not drawn.
+.. figure:: plots/model_linearity.png
+
+   DNL and INL of the model at tt from the code histogram of a 131,072-sample ramp from -1.02 to +1.02 of full scale, with its thermal noise on. The model's parameters come from the block benches of the model bench at tt, on the extracted core.
 
 Correction logic
 ----------------
@@ -270,4 +272,4 @@ where d_k = D[2k-2] + D[2k-1] is 0 to 2 and d_flash is the count of ones in D[14
 
 In every converter run the logic is compiled by Verilator and runs inside ngspice through d_cosim, so the converter rows of the performance table include it. `make test-logic` drives it with known digit sequences, each digit only inside its window.
 
-The correction logic draws LOGIC_POWER from VDDD at 10 MHz, from the power report of the place-and-route flow. This figure is stated apart, because the converter's power row is the average of the VDDA and VDDD currents of the transistors over the SNDR record, and the logic runs there as a digital model without current.
+The correction logic draws 0.064 mW from VDDD at 10 MHz, from the power report of the place-and-route flow (`bash flow/correction_flow.sh`, routed on sky130hd, typical Liberty at 1.80 V and 25 C, every digit input switching once a cycle). That activity is higher than a converted signal gives, so the figure is an upper estimate. This figure is stated apart, because the converter's power row is the average of the VDDA and VDDD currents of the transistors over the SNDR record, and the logic runs there as a digital model without current.

@@ -318,3 +318,43 @@ Node ranges at tt
 -----------------
 
 Node ranges were read from 0.8 to 1.5 us of the adc_sine deck at tt, run by hand from the deck of the sign-off run with the ranges added as measurements. The stage-1 outputs span 0.58 to 1.26 V, wider than the 0.65 to 1.15 V of the settled residues, because each amplify phase starts from the shorted level and the DAC switches only after the comparators decide. The summing nodes of stage 1 stay within 0.32 to 0.64 V around VCMI, VCMI moves by 8 mV (0.490 to 0.498 V) with the charge that the summing-node switches draw, and VBP and VBN move by less than 3 mV. Neither supply droops by more than 3.3 mV through its 0.5 ohm source.
+
+Sampling instant of a moving input
+----------------------------------
+
+The first run of the model bench sampled the model's input at the instant that adc_sine measures (the early phase of stage 1 falling at half of VDDD, 0.49 ns after the CLK edge at tt) less the bottom-plate time constant of sampling_tau. Its SNDR agreed with the transistors' within 0.005 dB, but 60 of the 64 codes differed, by up to 4 LSB. A least-squares fit of the transistor codes of that adc_sine run to the record's sine put the effective instant 1.53 ns before the early phase falls, with no offset. A run of the chain transfer deck with the record's sine in place of its stepped levels, read through the stage-1 transfer fitted from the stepped levels, gave 1.49 to 1.61 ns at ten samples (`signoff sim` of that deck at tt, by hand).
+
+The sampled charge reaches VCMI through the summing-node switches, 1 um NMOS devices sized for low injection. With both made 4 um wide in a copy of mdac_main, the lag of the schematic fell from 1.41 to 0.42 ns (chain transfer deck at tt with `--schematic`). A first-order lag of this size delays a 3.59 MHz input without distorting it, because the switches sit at the fixed VCMI level, so the switches were left as drawn.
+
+The model now samples at the instant that its own converter run measures, less the lag that the chain transfer deck finds on four 10 mV/ns ramps (input_lag_ns, 1.552 ns at tt with a spread of 6 ps over the four ramps). Its codes then differ from the transistors' at 2 of 64 samples. The sine's phase had been set for the early phase falling. At the effective tt instant the ideal quantizer gave 49.45 dB, above the 48.90 dB median, so the tt SNDR row was met with quantization luck. The phase is now set at the effective instant, where the ideal figure is 48.24 dB. adc_sine still prints its ideal figure at the fall of the early phase, and the model bench prints it at the effective instant (ideal_sndr_db).
+
+Model of the converter
+----------------------
+
+The real-number model (model/) has one module a stage. Stage k samples v, decides d = (v > lower) + (v > upper) and passes
+
+u = offset + gain v + cubic w^3 - dac(d), w = 2 v - (d - 1) Vref,
+
+clamped to the swing, to the next stage. The flash compares the residue of stage 6 with its three levels, and rtl/correction.sv adds the digits, unchanged. Every digit reaches the logic only inside its real window. The model bench (tools/model_bench.py) runs at each corner through the corner's header and netlist, so the drawn cells are simulated from their extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block bench
+   * - gain, offset, cubic and DAC levels of each stage
+     - benches/model/chain_transfer.sp: the converter's analog chain on 13 stepped input levels, each stage read at the next stage's sampling instant. Stage 1 is fitted alone, stage 2 with stage 1's cubic term, stages 3 to 5 pooled (one cell with one load), and stage 6, which drives only the flash, as the pooled transfer with its own offset and scale.
+   * - effective sampling instant
+     - the converter run of the model bench (fall of the stage-1 early phase), less the lag that the chain deck finds on four ramps
+   * - stage decision levels
+     - benches/comparator_levels.sp without mismatch (the stage-1 pair, used for every stage)
+   * - flash levels
+     - benches/model/flash_levels.sp: three flashes on slow ramps, 3 mV a cycle
+   * - thermal noise
+     - kT/C of Cs + Cf at each stage's input, and the amplify-phase output noise of ota_main and ota_small from .noise in their loop benches (1 kHz to 1 GHz), added at the next stage's input
+
+The residue swing is held at 0.75 V, which no input within full scale reaches, because no bench measures the amplifiers' large-signal limit. Comparator noise is left out. The noise of a clocked circuit is an estimate from small-signal analyses, since ngspice has no periodic noise analysis.
+
+At tt (`signoff sim signoff/strapipe8.toml model --corner tt --samples 0`, before the sine's phase moved) the fits have residuals of 0.005 mV (stage 1), 0.018 mV (stage 2), 0.027 mV (stages 3 to 5) and 0.25 mV (stage 6). Stage 1 has a gain of 1.99317 and DAC levels of 0.4983 V. Stage 6 comes out 1.7 % above the pooled transfer, the only stage loaded by comparators alone. The input-referred noise is 0.144 mV at stage 1 (kT/C) and 0.445 mV at stage 2, where the output noise of ota_main (about 0.42 mV rms) adds. The model's SNDR on the adc_sine record is 48.804 dB against the transistors' 48.787 dB, a gap of 0.018 dB, with 2 of 64 codes different. 20 ps of sampling instant moves it by -0.08 dB and 0.1 LSB of level by -0.14 dB. The transistor figure itself carries up to 0.87 dB of numerical spread (convergence study, ss_cold), so the agreement row can't resolve a gap much below that.
+
+A first pass of the phase sweep stepped the start phase by 1/32 of a cycle, which for a coherent 23-cycle, 64-sample record only reorders the samples and gave 32 equal figures. The sweep now spans 1/64 of a cycle in 32 steps (worst 47.14 dB at tt, model without noise).

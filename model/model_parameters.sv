@@ -157,8 +157,8 @@ package model_parameters;
     // ranges the event scheduling relies on
     if (vref <= 0.0)
       $fatal(1, "model_parameters: %s: vref must be positive", path);
-    if (sample_delay_ns < 0.0 || sample_delay_ns >= decide_ns)
-      $fatal(1, "model_parameters: %s: sample_delay_ns must be at least 0 and less than decide_ns",
+    if (sample_delay_ns <= -HALF_PERIOD_NS || sample_delay_ns >= decide_ns)
+      $fatal(1, "model_parameters: %s: sample_delay_ns must lie within half a period before the edge and decide_ns after it",
              path);
     if (decide_ns >= HALF_PERIOD_NS)
       $fatal(1, "model_parameters: %s: decide_ns must be shorter than half a clock period", path);

@@ -33,8 +33,9 @@ module pipeline_stage #(
 
   // sampling, comparators and residue
   always @(posedge clock) begin
-    // stage 1 samples the input when its own early phase falls, after the CLK edge
-    if (INDEX == 1)
+    // stage 1 samples when its own early phase falls. VIN already holds the input of that
+    // instant, so an instant ahead of the CLK edge, as a moving input has, is read at the edge
+    if (INDEX == 1 && sample_delay_ns > 0.0)
       #(sample_delay_ns);
     sample = vin;
     v = sample;

@@ -41,6 +41,9 @@ INSTANT_SHIFT_NS = 0.02
 LEVEL_SHIFT_LSB = 0.1
 SWING = 0.75
 
+# the falling CLK edge that counts as edge 0, as in benches/converter.spice
+FIRST_FALL = 50.25e-9
+
 # the codes of a trtol 1, reltol 1e-4 reference moved the ss_cold SNDR from 47.20 to 48.07 dB at
 # the converter decks' xtrtol 10 (design notes, convergence study of the converter runs)
 TRANSISTOR_SPREAD_DB = 0.87
@@ -104,7 +107,7 @@ def run_deck(deck, folder, settings, leaves):
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env=environment_here).returncode
     log_text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in log_text.splitlines() if re.match(r"\s*(error|.*\bfailed!)", line, re.IGNORECASE)]
+    errors = [line for line in log_text.splitlines() if re.match(r"\s*error\s*:|.*\bfailed!", line, re.IGNORECASE)]
     if status != 0 or errors:
         first = errors[0].strip() if errors else f"exit status {status}"
         raise BenchError(f"{deck} failed at {folder}: {first}")
@@ -144,11 +147,9 @@ def read_transfer(path):
     return rows
 
 
-def fit_transfer(points, cubic=None, dac=None):
-    """Least squares of u = offset + gain v + cubic w**3 - dac(d), w = 2 v - (d - 1) vref.
-
-    Terms passed in are held; returns the fit and its rms residual.
-    """
+def fit_transfer(points, cubic=None):
+    """Least squares of u = offset + gain v + cubic w**3 - dac(d), w = 2 v - (d - 1) vref, with the
+    cubic term held where it is given; returns the fit and its rms residual."""
     value = np.array([p[0] for p in points])
     digit = np.array([p[1] for p in points])
     residue = np.array([p[2] for p in points])
@@ -160,14 +161,11 @@ def fit_transfer(points, cubic=None, dac=None):
         names.append("cubic")
     else:
         target -= cubic * ideal**3
-    if dac is None:
-        for level, name in ((2, "dac_high"), (0, "dac_low")):
-            if np.count_nonzero(digit == level) < 2:
-                raise BenchError(f"fewer than two transfer points with digit {level}")
-            columns.append(-(digit == level).astype(float))
-            names.append(name)
-    else:
-        target += np.where(digit == 2, dac[0], 0.0) + np.where(digit == 0, dac[1], 0.0)
+    for level, name in ((2, "dac_high"), (0, "dac_low")):
+        if np.count_nonzero(digit == level) < 2:
+            raise BenchError(f"fewer than two transfer points with digit {level}")
+        columns.append(-(digit == level).astype(float))
+        names.append(name)
     matrix = np.stack(columns, axis=1)
     solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
     if rank < len(names):
@@ -175,22 +173,72 @@ def fit_transfer(points, cubic=None, dac=None):
     fit = dict(zip(names, solution))
     if cubic is not None:
         fit["cubic"] = cubic
-    if dac is not None:
-        fit["dac_high"], fit["dac_low"] = dac
     error = target - matrix @ solution
     return fit, float(np.sqrt(np.mean(error**2)))
 
 
+def read_instants(path):
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["taken", "digit", "residue", "centre", "direction"]:
+        raise BenchError(f"{path}: no header line")
+    ramps = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            taken, digit, residue, centre, direction = (float(word) for word in line.split())
+        except ValueError:
+            raise BenchError(f"{path}, line {number}: not a ramp line: {line.strip()[:80]!r}") from None
+        ramps.append((taken, int(digit), residue, centre, direction))
+    if len(ramps) != 4:
+        raise BenchError(f"{path}: {len(ramps)} ramps, not 4")
+    return ramps
+
+
+def sampled_input(fit, digit, residue):
+    """The stage input that the fitted transfer maps to this residue, by Newton steps."""
+    dac = {2: fit["dac_high"], 1: 0.0, 0: fit["dac_low"]}[digit]
+    value = (residue + dac - fit["offset"]) / fit["gain"]
+    for _ in range(20):
+        ideal = 2 * value - (digit - 1) * VREF
+        error = fit["offset"] + fit["gain"] * value + fit["cubic"] * ideal**3 - dac - residue
+        value -= error / (fit["gain"] + 6 * fit["cubic"] * ideal**2)
+    return value
+
+
+def input_lag(fit, ramps, reach, half):
+    """How long before the fall of the stage-1 early phase a moving input is effectively sampled."""
+    lags = []
+    for taken, digit, residue, centre, direction in ramps:
+        value = sampled_input(fit, digit, residue)
+        if abs(value) >= reach:
+            raise BenchError(f"a ramp's sampled input {value:.4f} V lies outside the ramp")
+        lags.append(taken - (centre + value * half / (direction * reach)))
+    return float(np.mean(lags)), float(np.ptp(lags))
+
+
+def scaled_fit(points, fit):
+    """An offset and a scale of the whole transfer of another fit, for a stage whose points are too
+    few to place its own DAC levels."""
+    base = [fit["gain"] * v + fit["cubic"] * (2 * v - (d - 1) * VREF) ** 3
+            - {2: fit["dac_high"], 1: 0.0, 0: fit["dac_low"]}[d] for v, d, _ in points]
+    matrix = np.stack([np.ones(len(points)), np.array(base)], axis=1)
+    residue = np.array([p[2] for p in points])
+    (offset, scale), _, _, _ = np.linalg.lstsq(matrix, residue, rcond=None)
+    scaled = {name: scale * fit[name] for name in ("gain", "cubic", "dac_high", "dac_low")}
+    scaled["offset"] = offset
+    error = residue - matrix @ np.array([offset, scale])
+    return scaled, float(np.sqrt(np.mean(error**2)))
+
+
 def stage_fits(rows):
     """Stage 1 alone; stage 2 with stage 1's amplifier curve; stages 3 to 5 pooled, as one cell with
-    one load; stage 6, which drives the flash, its own offset and gain with the pooled curve and DAC."""
+    one load; stage 6, which drives the flash and no capacitors, as the pooled transfer scaled."""
     fits, residuals = {}, {}
     fits[1], residuals[1] = fit_transfer(rows[1])
     fits[2], residuals[2] = fit_transfer(rows[2], cubic=fits[1]["cubic"])
     pooled, residuals[3] = fit_transfer(rows[3] + rows[4] + rows[5])
     fits[3] = fits[4] = fits[5] = pooled
     residuals[4] = residuals[5] = residuals[3]
-    fits[6], residuals[6] = fit_transfer(rows[6], cubic=pooled["cubic"], dac=(pooled["dac_high"], pooled["dac_low"]))
+    fits[6], residuals[6] = scaled_fit(rows[6], pooled)
     return fits, residuals
 
 
@@ -267,13 +315,15 @@ def main():
 
     # block simulations at the corner
     transfer = folder / "chain_transfer"
-    run_deck("benches/model/chain_transfer.sp", transfer, settings, leaves)
+    chain = run_deck("benches/model/chain_transfer.sp", transfer, settings, leaves)
     fits, residuals = stage_fits(read_transfer(transfer / "transfer.txt"))
+    lag, lag_spread = input_lag(fits[1], read_instants(transfer / "instants.txt"),
+                                need(chain, "ramp_reach_v", "chain_transfer"),
+                                need(chain, "ramp_half_ns", "chain_transfer") * 1e-9)
     flash = run_deck("benches/model/flash_levels.sp", folder / "flash_levels", settings, leaves)
     comparators = run_deck("benches/comparator_levels.sp", folder / "comparator_levels", settings, leaves)
     main_loop = run_deck("benches/ota_main_loop.sp", folder / "ota_main_loop", settings, leaves)
     small_loop = run_deck("benches/ota_small_loop.sp", folder / "ota_small_loop", settings, leaves)
-    sampling = run_deck("benches/sampling_tau.sp", folder / "sampling_tau", settings, leaves)
 
     # the transistor converter on the adc_sine record
     converter = folder / "adc_sine"
@@ -295,10 +345,9 @@ def main():
                                      need(small_loop, "output_noise_uv", "ota_small_loop"))
     upper = 0.125 + need(comparators, "upper_error_mv", "comparator_levels") * 1e-3
     lower = -0.125 + need(comparators, "lower_error_mv", "comparator_levels") * 1e-3
-    tau_ns = need(sampling, "sampling_tau_ns", "sampling_tau")
     parameters = {
         "vref": VREF,
-        "sample_delay_ns": instant_ns - tau_ns,
+        "sample_delay_ns": instant_ns - lag * 1e9,
         "decide_ns": instant_ns + need(comparators, "decide_ns", "comparator_levels"),
         "reset_ns": 1.3,
     }
@@ -324,6 +373,9 @@ def main():
     sine = dict(first=RECORD_FIRST, amplitude=amplitude, frequency=frequency, phase=phase_deg)
     _, model_codes = model.run(parameters, "sine", RECORD_SAMPLES, **sine)
     model_sndr = adc_metrics.sndr_db(model_codes, signal_bin)
+    effective = (RECORD_FIRST * timing["period"] + FIRST_FALL + parameters["sample_delay_ns"] * 1e-9)
+    ideal_sndr = float(adc_metrics.ideal_sndr_curve(2 * math.pi * frequency * effective + math.radians(phase_deg),
+                                                    RECORD_SAMPLES, signal_bin, timing["level_dbfs"]))
 
     # sensitivity to the sampling instant and to a level shift of the whole chain
     later = dict(parameters, sample_delay_ns=parameters["sample_delay_ns"] + INSTANT_SHIFT_NS)
@@ -331,10 +383,11 @@ def main():
     instant_sndr = adc_metrics.sndr_db(model.run(later, "sine", RECORD_SAMPLES, **sine)[1], signal_bin)
     level_sndr = adc_metrics.sndr_db(model.run(shifted, "sine", RECORD_SAMPLES, **sine)[1], signal_bin)
 
-    # worst start phase of the record
+    # worst start phase of the record. a coherent record samples the sine at phases 1/64 of a cycle
+    # apart, so every distinct start lies within 1/64 of a cycle
     phase_sndr = []
     for step in range(START_PHASES):
-        moved = dict(sine, phase=phase_deg + 360.0 * step / START_PHASES)
+        moved = dict(sine, phase=phase_deg + 360.0 * step / (START_PHASES * RECORD_SAMPLES))
         phase_sndr.append(adc_metrics.sndr_db(model.run(parameters, "sine", RECORD_SAMPLES, **moved)[1], signal_bin))
 
     # linearity from a ramp histogram, and the long coherent sine, both with noise
@@ -360,7 +413,10 @@ def main():
     print(f"transistor_sndr_db = {transistor_sndr:.3f}")
     print(f"model_sndr_db = {model_sndr:.3f}")
     print(f"sndr_gap_db = {abs(model_sndr - transistor_sndr):.3f}")
+    print(f"ideal_sndr_db = {ideal_sndr:.3f}")
     print(f"model_codes_differing = {int(np.count_nonzero(model_codes != transistor_codes))}")
+    print(f"input_lag_ns = {lag * 1e9:.4f}")
+    print(f"input_lag_spread_ns = {lag_spread * 1e9:.4f}")
     print(f"sample_delay_ns = {parameters['sample_delay_ns']:.4f}")
     print(f"sndr_shift_20ps_db = {instant_sndr - model_sndr:.3f}")
     print(f"sndr_shift_tenth_lsb_db = {level_sndr - model_sndr:.3f}")
