@@ -324,9 +324,36 @@ Sampling instant of a moving input
 
 The first run of the model bench sampled the model's input at the instant that adc_sine measures (the early phase of stage 1 falling at half of VDDD, 0.49 ns after the CLK edge at tt) less the bottom-plate time constant of sampling_tau. Its SNDR agreed with the transistors' within 0.005 dB, but 60 of the 64 codes differed, by up to 4 LSB. A least-squares fit of the transistor codes of that adc_sine run to the record's sine put the effective instant 1.53 ns before the early phase falls, with no offset. A run of the chain transfer deck with the record's sine in place of its stepped levels, read through the stage-1 transfer fitted from the stepped levels, gave 1.49 to 1.61 ns at ten samples (`signoff sim` of that deck at tt, by hand).
 
-The sampled charge reaches VCMI through the summing-node switches, 1 um NMOS devices sized for low injection. With both made 4 um wide in a copy of mdac_main, the lag of the schematic fell from 1.41 to 0.42 ns (chain transfer deck at tt with `--schematic`). A first-order lag of this size delays a 3.59 MHz input without distorting it, because the switches sit at the fixed VCMI level, so the switches were left as drawn.
+The sampled charge reaches VCMI through the summing-node switches, 1 um NMOS devices sized for low injection. With both made 4 um wide in a copy of mdac_main, the lag of the schematic fell from 1.41 to 0.42 ns (chain transfer deck at tt with `--schematic`). The lag delays the input, and at ss_cold it also depends on the input's level and compresses it (model agreement at ss_cold, below). The converter's SNDR rows are met with it, so the switches were left as drawn.
 
-The model now samples at the instant that its own converter run measures, less the lag that the chain transfer deck finds on four 10 mV/ns ramps (input_lag_ns, 1.552 ns at tt with a spread of 6 ps over the four ramps). Its codes then differ from the transistors' at 2 of 64 samples. The sine's phase had been set for the early phase falling. At the effective tt instant the ideal quantizer gave 49.45 dB, above the 48.90 dB median, so the tt SNDR row was met with quantization luck. The phase is now set at the effective instant, where the ideal figure is 48.24 dB. adc_sine still prints its ideal figure at the fall of the early phase, and the model bench prints it at the effective instant (ideal_sndr_db).
+The sine's phase had been set for the early phase falling. At the effective tt instant the ideal quantizer gave 49.45 dB, above the 48.90 dB median, so the tt SNDR row was met with quantization luck. The phase is now set at the effective instant, where the ideal figure is 48.24 dB. adc_sine still prints its ideal figure at the fall of the early phase, and the model bench prints it at the effective instant (ideal_sndr_db).
+
+Model agreement at ss_cold
+--------------------------
+
+The 64-sample SNDR is decided by a few codes. At ss_cold 0.1 LSB of level moves the model's figure by 0.8 to 1.5 dB, and the transistor figure itself carries up to 0.87 dB of numerical spread (convergence study), so the model must reproduce the transistors' sampling of the moving input code by code. Three attempts, each on the same converter run of `signoff sim signoff/strapipe8.toml model --corner ss_cold --samples 0` (transistor SNDR 47.212 dB), with the chain transfer deck rerun by hand for the second and third:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage-1 sampling in the model
+     - Model SNDR
+     - Gap
+     - Codes that differ
+   * - the early phase's fall less one lag, found on four 10 mV/ns ramps at 0 V (2.17 ns)
+     - 49.941 dB
+     - 2.729 dB
+     - 23 of 64
+   * - a lag that depends on level, found on six ramps at 0 V and +-0.3 V (2.17 ns less 2.41 ns/V2)
+     - 44.916 dB
+     - 2.296 dB
+     - 9 of 64
+   * - lag, its dependence on level and a compression of the input, fitted to 12 samples of the record's sine in the chain transfer deck (2.12 ns less 1.62 ns/V2, -1.04 %/V2)
+     - 47.429 dB
+     - 0.217 dB
+     - 4 of 64
+
+The first two show that the ramps miss how the sampling network treats the sine at ss_cold, where the input transmission gates are weakest. The model bench now takes the third form. The compression is dynamic: the chain deck's stepped levels show no input nonlinearity at ss_cold (stage-1 fit residual 0.005 to 0.02 mV).
 
 Model of the converter
 ----------------------
@@ -335,7 +362,7 @@ The real-number model (model/) has one module a stage. Stage k samples v, decide
 
 u = offset + gain v + cubic w^3 - dac(d), w = 2 v - (d - 1) Vref,
 
-clamped to the swing, to the next stage. The flash compares the residue of stage 6 with its three levels, and rtl/correction.sv adds the digits, unchanged. Every digit reaches the logic only inside its real window. The model bench (tools/model_bench.py) runs at each corner through the corner's header and netlist, so the drawn cells are simulated from their extraction:
+clamped to the swing, to the next stage. Stage 1 takes the input at the instant t0 - lag0 - lag1 v - lag2 v^2 and adds compression v^3 to it, t0 being the fall of its early phase. The flash compares the residue of stage 6 with its three levels, and rtl/correction.sv adds the digits, unchanged. Every digit reaches the logic only inside its real window. The model bench (tools/model_bench.py) runs at each corner through the corner's header and netlist, so the drawn cells are simulated from their extraction:
 
 .. list-table::
    :header-rows: 1
@@ -344,8 +371,10 @@ clamped to the swing, to the next stage. The flash compares the residue of stage
      - Block bench
    * - gain, offset, cubic and DAC levels of each stage
      - benches/model/chain_transfer.sp: the converter's analog chain on 13 stepped input levels, each stage read at the next stage's sampling instant. Stage 1 is fitted alone, stage 2 with stage 1's cubic term, stages 3 to 5 pooled (one cell with one load), and stage 6, which drives only the flash, as the pooled transfer with its own offset and scale.
-   * - effective sampling instant
-     - the converter run of the model bench (fall of the stage-1 early phase), less the lag that the chain deck finds on four ramps
+   * - stage-1 sampling of a moving input (lag0, lag1, lag2, compression)
+     - the same deck, 12 samples of the record's sine after the stepped levels, read through the stage-1 transfer
+   * - t0
+     - the converter run of the model bench (fall of the stage-1 early phase, as adc_sine measures it)
    * - stage decision levels
      - benches/comparator_levels.sp without mismatch (the stage-1 pair, used for every stage)
    * - flash levels
@@ -355,6 +384,44 @@ clamped to the swing, to the next stage. The flash compares the residue of stage
 
 The residue swing is held at 0.75 V, which no input within full scale reaches, because no bench measures the amplifiers' large-signal limit. Comparator noise is left out. The noise of a clocked circuit is an estimate from small-signal analyses, since ngspice has no periodic noise analysis.
 
-At tt (`signoff sim signoff/strapipe8.toml model --corner tt --samples 0`, before the sine's phase moved) the fits have residuals of 0.005 mV (stage 1), 0.018 mV (stage 2), 0.027 mV (stages 3 to 5) and 0.25 mV (stage 6). Stage 1 has a gain of 1.99317 and DAC levels of 0.4983 V. Stage 6 comes out 1.7 % above the pooled transfer, the only stage loaded by comparators alone. The input-referred noise is 0.144 mV at stage 1 (kT/C) and 0.445 mV at stage 2, where the output noise of ota_main (about 0.42 mV rms) adds. The model's SNDR on the adc_sine record is 48.804 dB against the transistors' 48.787 dB, a gap of 0.018 dB, with 2 of 64 codes different. 20 ps of sampling instant moves it by -0.08 dB and 0.1 LSB of level by -0.14 dB. The transistor figure itself carries up to 0.87 dB of numerical spread (convergence study, ss_cold), so the agreement row can't resolve a gap much below that.
+At tt (`signoff sim signoff/strapipe8.toml model --corner tt --samples 0`, before the sine's phase moved) the fits have residuals of 0.005 mV (stage 1), 0.018 mV (stage 2), 0.027 mV (stages 3 to 5) and 0.25 mV (stage 6). Stage 1 has a gain of 1.99317 and DAC levels of 0.4983 V. Stage 6 comes out 1.7 % above the pooled transfer, the only stage loaded by comparators alone. The input-referred noise is 0.144 mV at stage 1 (kT/C) and 0.445 mV at stage 2, where the output noise of ota_main (about 0.42 mV rms) adds.
 
-A first pass of the phase sweep stepped the start phase by 1/32 of a cycle, which for a coherent 23-cycle, 64-sample record only reorders the samples and gave 32 equal figures. The sweep now spans 1/64 of a cycle in 32 steps (worst 47.14 dB at tt, model without noise).
+A first pass of the phase sweep stepped the start phase by 1/32 of a cycle, which for a coherent 23-cycle, 64-sample record only reorders the samples and gave 32 equal figures. The sweep now spans 1/64 of a cycle in 32 steps.
+
+The model bench at each corner, single runs of `signoff sim signoff/strapipe8.toml model --corner C --samples 0` with the sine's phase at the effective instant (ss_cold: the converter run of the attempts above with the final chain deck, rerun by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - transistor, model SNDR (dB)
+     - gap (dB), codes that differ
+     - lag0 (ns), lag2 (ns/V2), compression (%/V2)
+     - inl_lsb, sndr_4096_db
+   * - tt
+     - 48.447, 48.447
+     - 0.000, 2
+     - 1.556, 0.09, -0.68
+     - 0.336, 48.21
+   * - ss_cold
+     - 47.212, 47.429
+     - 0.217, 4
+     - 2.116, -1.62, -1.04
+     - 0.340, 47.17
+   * - ss_hot
+     - 48.871, 47.920
+     - 0.951, 9
+     - 2.634, -0.43, -1.90
+     - 0.463, 47.72
+   * - ff_hot
+     - 49.465, 49.923
+     - 0.458, 3
+     - 1.278, 0.04, -0.48
+     - 0.395, 48.01
+
+The INL and the 4096-sample SNDR include the model's thermal noise, and the agreement runs exclude it. The long sine misses the 48 dB of its stretch row at both slow corners, where the compression of the sampling network is largest. A model bench run costs about 470 CPU-s: 122 to 138 s for the chain transfer deck, about 10 s each for the flash and comparator levels, 2 s for each amplifier loop, 280 to 300 s for the converter run and 8 s for the model's 40 runs (wall times of one run each at tt, ss_hot and ff_hot, four runs sharing the machine).
+
+Planted circuit fault with the model
+------------------------------------
+
+tests/faults/ota_small_miller.patch draws the Miller capacitors of ota_small at 50 fF. small_ota_phase_margin falls to 25.6 degrees at tt, which the fault's row catches. In the model bench at tt (`signoff sim signoff/strapipe8.toml model --corner tt --samples 0` on a patched copy) the chain transfer of stages 3 to 6 comes out with a gain of 2.068, a cubic term of -0.46 /V2 and DAC levels of 0.518 V, against 1.998, 0.002 /V2 and 0.4996 V. The model's INL rises from 0.336 to 1.893 LSB, its DNL from 0.27 to 1.13 LSB and its 4096-sample SNDR falls from 48.21 to 47.65 dB. The transistor record of 64 samples gives the same 64 codes with and without the fault, so only the model's long runs show what the slip does to the converter.

@@ -54,6 +54,9 @@ module correction_bench;
                parameter_file);
     if (flash_high != vref / 2 || flash_mid != 0.0 || flash_low != -vref / 2)
       $fatal(1, "correction_bench: the flash levels of %s are not ideal", parameter_file);
+    if (sample_lag_linear_ns != 0.0 || sample_lag_square_ns != 0.0 || sample_cubic != 0.0)
+      $fatal(1, "correction_bench: %s gives a level-dependent sampling lag or compression",
+             parameter_file);
   end
 
   // input at the sampling instant of falling edge number index

@@ -5,6 +5,9 @@ package model_parameters;
 
   real vref;
   real sample_delay_ns;
+  real sample_lag_linear_ns;
+  real sample_lag_square_ns;
+  real sample_cubic;
   real decide_ns;
   real reset_ns;
 
@@ -125,6 +128,9 @@ package model_parameters;
 
     vref            = value_of("vref");
     sample_delay_ns = value_of("sample_delay_ns");
+    sample_lag_linear_ns = value_of("sample_lag_linear_ns");
+    sample_lag_square_ns = value_of("sample_lag_square_ns");
+    sample_cubic = value_of("sample_cubic");
     decide_ns       = value_of("decide_ns");
     reset_ns        = value_of("reset_ns");
 
@@ -173,5 +179,11 @@ package model_parameters;
     if (flash_noise < 0.0)
       $fatal(1, "model_parameters: %s: flash_noise must not be negative", path);
   endtask
+
+  // a moving input is sampled earlier the larger its level, by sample_lag_linear_ns per volt and
+  // sample_lag_square_ns per volt squared, against the instant of a zero input
+  function automatic real sampling_instant_ns(real edge_ns, real level);
+    return edge_ns + sample_delay_ns - sample_lag_linear_ns * level - sample_lag_square_ns * level ** 2;
+  endfunction
 
 endpackage

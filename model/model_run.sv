@@ -77,10 +77,14 @@ module model_run;
 
   // input at the sampling instant of falling edge number index
   function automatic real input_at(int index);
-    real t;
+    real edge_ns, level;
     if (record == "sine") begin
-      t = (FIRST_FALL_NS + PERIOD_NS * index + sample_delay_ns) * 1.0e-9;
-      return amplitude * $sin(2.0 * PI * frequency * t + phase * PI / 180.0);
+      edge_ns = FIRST_FALL_NS + PERIOD_NS * index;
+      level = 0.0;
+      repeat (4)
+        level = amplitude * $sin(2.0 * PI * frequency * sampling_instant_ns(edge_ns, level) * 1.0e-9
+                                 + phase * PI / 180.0);
+      return level;
     end
     if (index <= first || samples == 1)
       return ramp_from;

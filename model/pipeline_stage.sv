@@ -37,7 +37,8 @@ module pipeline_stage #(
     // instant, so an instant ahead of the CLK edge, as a moving input has, is read at the edge
     if (INDEX == 1 && sample_delay_ns > 0.0)
       #(sample_delay_ns);
-    sample = vin;
+    // the sampling network of stage 1 compresses a moving input by sample_cubic v^3
+    sample = INDEX == 1 ? vin + sample_cubic * vin ** 3 : vin;
     v = sample;
 
     // $dist_normal returns an integer, so the draw is taken in millionths of the rms

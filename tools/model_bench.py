@@ -179,18 +179,18 @@ def fit_transfer(points, cubic=None):
 
 def read_instants(path):
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["taken", "digit", "residue", "centre", "direction"]:
+    if not lines or lines[0].split() != ["taken", "digit", "residue"]:
         raise BenchError(f"{path}: no header line")
-    ramps = []
+    samples = []
     for number, line in enumerate(lines[1:], 2):
         try:
-            taken, digit, residue, centre, direction = (float(word) for word in line.split())
+            taken, digit, residue = (float(word) for word in line.split())
         except ValueError:
-            raise BenchError(f"{path}, line {number}: not a ramp line: {line.strip()[:80]!r}") from None
-        ramps.append((taken, int(digit), residue, centre, direction))
-    if len(ramps) != 4:
-        raise BenchError(f"{path}: {len(ramps)} ramps, not 4")
-    return ramps
+            raise BenchError(f"{path}, line {number}: not a sample line: {line.strip()[:80]!r}") from None
+        samples.append((taken, int(digit), residue))
+    if len(samples) != 12:
+        raise BenchError(f"{path}: {len(samples)} samples of the sine, not 12")
+    return samples
 
 
 def sampled_input(fit, digit, residue):
@@ -204,15 +204,23 @@ def sampled_input(fit, digit, residue):
     return value
 
 
-def input_lag(fit, ramps, reach, half):
-    """How long before the fall of the stage-1 early phase a moving input is effectively sampled."""
-    lags = []
-    for taken, digit, residue, centre, direction in ramps:
-        value = sampled_input(fit, digit, residue)
-        if abs(value) >= reach:
-            raise BenchError(f"a ramp's sampled input {value:.4f} V lies outside the ramp")
-        lags.append(taken - (centre + value * half / (direction * reach)))
-    return float(np.mean(lags)), float(np.ptp(lags))
+def moving_input(fit, samples, start, amplitude, frequency):
+    """Stage-1 sampling of the sine: the sampled input is the sine at the fall of the early phase
+    less lag0 + lag1 v + lag2 v**2, plus a compression cubic v**3. Returns (lag0, lag1, lag2, cubic)
+    and the rms residual in volts."""
+    values, sines, slopes = [], [], []
+    for taken, digit, residue in samples:
+        angle = 2 * math.pi * frequency * (taken - start)
+        values.append(sampled_input(fit, digit, residue))
+        sines.append(amplitude * math.sin(angle))
+        slopes.append(amplitude * 2 * math.pi * frequency * math.cos(angle))
+    values, sines, slopes = np.array(values), np.array(sines), np.array(slopes)
+    matrix = np.stack([-slopes, -slopes * sines, -slopes * sines**2, sines**3], axis=1)
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, values - sines, rcond=None)
+    if rank < 4:
+        raise BenchError("the samples of the sine do not determine the stage-1 sampling")
+    error = values - sines - matrix @ coefficients
+    return tuple(float(c) for c in coefficients), float(np.sqrt(np.mean(error**2)))
 
 
 def scaled_fit(points, fit):
@@ -317,9 +325,9 @@ def main():
     transfer = folder / "chain_transfer"
     chain = run_deck("benches/model/chain_transfer.sp", transfer, settings, leaves)
     fits, residuals = stage_fits(read_transfer(transfer / "transfer.txt"))
-    lag, lag_spread = input_lag(fits[1], read_instants(transfer / "instants.txt"),
-                                need(chain, "ramp_reach_v", "chain_transfer"),
-                                need(chain, "ramp_half_ns", "chain_transfer") * 1e-9)
+    (lag, lag_linear, lag_square, compression), sine_fit = moving_input(
+        fits[1], read_instants(transfer / "instants.txt"), need(chain, "sine_start_ns", "chain_transfer") * 1e-9,
+        need(chain, "sine_amplitude_v", "chain_transfer"), need(chain, "sine_frequency_hz", "chain_transfer"))
     flash = run_deck("benches/model/flash_levels.sp", folder / "flash_levels", settings, leaves)
     comparators = run_deck("benches/comparator_levels.sp", folder / "comparator_levels", settings, leaves)
     main_loop = run_deck("benches/ota_main_loop.sp", folder / "ota_main_loop", settings, leaves)
@@ -348,6 +356,9 @@ def main():
     parameters = {
         "vref": VREF,
         "sample_delay_ns": instant_ns - lag * 1e9,
+        "sample_lag_linear_ns": lag_linear * 1e9,
+        "sample_lag_square_ns": lag_square * 1e9,
+        "sample_cubic": compression,
         "decide_ns": instant_ns + need(comparators, "decide_ns", "comparator_levels"),
         "reset_ns": 1.3,
     }
@@ -416,7 +427,10 @@ def main():
     print(f"ideal_sndr_db = {ideal_sndr:.3f}")
     print(f"model_codes_differing = {int(np.count_nonzero(model_codes != transistor_codes))}")
     print(f"input_lag_ns = {lag * 1e9:.4f}")
-    print(f"input_lag_spread_ns = {lag_spread * 1e9:.4f}")
+    print(f"input_lag_per_v_ns = {lag_linear * 1e9:.4f}")
+    print(f"input_lag_per_v2_ns = {lag_square * 1e9:.4f}")
+    print(f"input_compression_per_v2 = {compression:.5f}")
+    print(f"input_fit_mv = {sine_fit * 1e3:.4f}")
     print(f"sample_delay_ns = {parameters['sample_delay_ns']:.4f}")
     print(f"sndr_shift_20ps_db = {instant_sndr - model_sndr:.3f}")
     print(f"sndr_shift_tenth_lsb_db = {level_sndr - model_sndr:.3f}")

@@ -21,25 +21,25 @@ rdda vdda_src vdda 0.5
 .csparam first_level=6
 .csparam last_level=18
 
-* then four ramps of 10 mV/ns, up, down, up, down, each centred on the falling edge that samples
-* it, from which the stage-1 sampling instant of a moving input is found
-.param reach=0.1 half=10n
-.param centre19={19.5*period+0.25n} centre20={20.5*period+0.25n}
-.param centre21={21.5*period+0.25n} centre22={22.5*period+0.25n}
-.csparam first_ramp=19
-.csparam last_ramp=22
-.csparam ramp_reach={reach}
-.csparam ramp_half={half}
-vind ind 0 pwl(0 0 {period*(6+lead)} 0 {period*(6+lead)+0.5n} {vd6} {period*(7+lead)} {vd6} {period*(7+lead)+0.5n} {vd7}
+* then twelve cycles of the adc_sine record's sine, from which the stage-1 sampling of a moving input
+* is found: its lag behind the early phase and its dependence on level. the sine starts from zero
+* once level 18 is sampled, and its phase advances 23/64 of a cycle a sample as in the record.
+.param fin=3.59375meg amplitude={0.5*10**(-1/20)}
+.param sine_start={18.5*period+5n}
+.csparam first_sine=19
+.csparam last_sine=30
+.csparam sine_start={sine_start}
+.csparam sine_amplitude={amplitude}
+.csparam sine_frequency={fin}
+vsine ind levels sin(0 {amplitude} {fin} {sine_start} 0 0)
+vind levels 0 pwl(0 0 {period*(6+lead)} 0 {period*(6+lead)+0.5n} {vd6} {period*(7+lead)} {vd6} {period*(7+lead)+0.5n} {vd7}
 + {period*(8+lead)} {vd7} {period*(8+lead)+0.5n} {vd8} {period*(9+lead)} {vd8} {period*(9+lead)+0.5n} {vd9}
 + {period*(10+lead)} {vd9} {period*(10+lead)+0.5n} {vd10} {period*(11+lead)} {vd10} {period*(11+lead)+0.5n} {vd11}
 + {period*(12+lead)} {vd11} {period*(12+lead)+0.5n} {vd12} {period*(13+lead)} {vd12} {period*(13+lead)+0.5n} {vd13}
 + {period*(14+lead)} {vd13} {period*(14+lead)+0.5n} {vd14} {period*(15+lead)} {vd14} {period*(15+lead)+0.5n} {vd15}
 + {period*(16+lead)} {vd15} {period*(16+lead)+0.5n} {vd16} {period*(17+lead)} {vd16} {period*(17+lead)+0.5n} {vd17}
 + {period*(18+lead)} {vd17} {period*(18+lead)+0.5n} {vd18}
-+ {period*(19+lead)} {vd18} {period*(19+lead)+0.5n} {-reach}
-+ {centre19-half} {-reach} {centre19+half} {reach} {centre20-half} {reach} {centre20+half} {-reach}
-+ {centre21-half} {-reach} {centre21+half} {reach} {centre22-half} {reach} {centre22+half} {-reach})
++ {sine_start-0.5n} {vd18} {sine_start} 0)
 einp inp_src vcm_src ind 0 0.5
 rinp inp_src inp 50
 einn inn_src vcm_src ind 0 -0.5
@@ -52,7 +52,7 @@ rinn inn_src inn 50
 
 .control
 set num_threads=1
-let stop = (last_ramp + 1.1) * period
+let stop = (last_sine + 1.1) * period
 tran 1n $&stop
 let half = logic_supply / 2
 let s0 = v(ind)
@@ -115,32 +115,30 @@ while level <= last_level
   let level = level + 1
 end
 
-* one line a ramp: stage-1 sampling instant, digit, residue, ramp centre and direction
-echo "taken digit residue centre direction" > instants.txt
-let ramp = first_ramp
-let direction = 1
-while ramp <= last_ramp
-  let from = (ramp + 0.5) * period - 5e-9
+* one line a sample of the sine: stage-1 sampling instant, digit and residue
+echo "taken digit residue" > instants.txt
+let sample = first_sine
+while sample <= last_sine
+  let from = (sample + 0.5) * period - 5e-9
   let taken = -1
   let passed = -1
   meas tran taken when e1=$&half fall=1 from=$&from
   let next_from = taken + 45e-9
   meas tran passed when e2=$&half fall=1 from=$&next_from
   if taken < 0 or passed < 0
-    echo "error: no sampling instant for ramp $&ramp"
+    echo "error: no sampling instant for sine sample $&sample"
   end
   meas tran output find s1 at=$&passed
   let middle = taken + 25e-9
   meas tran low find low1 at=$&middle
   meas tran high find high1 at=$&middle
   let digit = (low gt half) + (high gt half)
-  let centre = (ramp + 0.5) * period + 0.25e-9
-  echo "$&taken $&digit $&output $&centre $&direction" >> instants.txt
-  let direction = -direction
-  let ramp = ramp + 1
+  echo "$&taken $&digit $&output" >> instants.txt
+  let sample = sample + 1
 end
-echo "ramp_reach_v = $&ramp_reach"
-let ramp_half_ns = ramp_half * 1e9
-echo "ramp_half_ns = $&ramp_half_ns"
+let sine_start_ns = sine_start * 1e9
+echo "sine_start_ns = $&sine_start_ns"
+echo "sine_amplitude_v = $&sine_amplitude"
+echo "sine_frequency_hz = $&sine_frequency"
 .endc
 .end
