@@ -65,8 +65,10 @@ Times are counted from t0, the falling CLK edge at which stage 1 samples.
 
    * - Event
      - Time
-   * - stage-1 summing nodes open (p1e falls), which is the sampling instant
+   * - stage-1 summing nodes open (p1e falls)
      - 0.37 to 0.66 ns after t0, measured in adc_sine at the four corners
+   * - effective sampling instant of a moving input
+     - 1.28 to 2.63 ns before p1e falls (model bench, input_lag_ns at the four corners), because the sampled charge reaches VCMI through the summing-node switches
    * - stage-1 input switches open and the comparators fire (p1 falls)
      - after p1e, by the early lead of the performance table
    * - residue amplification starts (p2 rises)
@@ -234,6 +236,13 @@ Every plot is drawn by tools/datasheet.py from the same sign-off run as the tabl
 .. figure:: plots/model_linearity.png
 
    DNL and INL of the model at tt from the code histogram of a 131,072-sample ramp from -1.02 to +1.02 of full scale, with its thermal noise on. The model's parameters come from the block benches of the model bench at tt, on the extracted core.
+
+Model
+-----
+
+A real-number SystemVerilog model of the converter (model/) carries each stage's sampled input, its two decision levels, its residue transfer and DAC levels, the flash's three levels and the correction logic of rtl/ unchanged. Stage 1 samples a moving input at the fall of its early phase less a lag that depends on the input's level, and compresses it slightly, as the stage-1 sampling network does. Thermal noise from kT/C of the sampling capacitors and the amplify-phase output noise of the amplifiers (from .noise) can be switched on. `make model CORNER=tt TEMP=27 VDD=1.8` runs the model bench at one corner: the block benches that give the parameters, on the extracted core, then the whole converter on the adc_sine record, then the model.
+
+The model is held to the transistors on the adc_sine record with its noise off (model agreement in the performance table). Its INL and DNL come from the code histogram of a 131,072-sample ramp and its long SNDR from a 4096-sample coherent sine of 1759 cycles at -1 dBFS, both with noise on. The transistor SNDR of the record carries up to 0.87 dB of numerical spread from the simulator's tolerances, and the record's SNDR moves by up to about 1.5 dB for 0.1 LSB of level at the slow corners, so the agreement figure is read against those.
 
 Correction logic
 ----------------

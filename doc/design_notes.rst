@@ -190,8 +190,11 @@ Time of the test run
    * - the same, with stage_core's own residue row at ss_cold on Magic's netlist
      - 22 min 20 s
      - 8,025 s (134 min)
+   * - the same, with the model bench, the correction bench, the logic's flow and the fault of the scaled amplifier added
+     - 21 min 59 s
+     - 7,577 s (126 min)
 
-In the run at 112 CPU-minutes the sign-off configuration of the converter spent 6,424 CPU-s in its simulations: adc_ripple 2,441 s (8 runs), adc_sine 1,240 s, comparator_levels 1,093 s (120 runs), adc_overrange 585 s, stage_levels 445 s, residue_settle 352 s and the rest under 130 s each (run times read from each run's files). In the last run the same converter decks, unchanged, took 394 to 397 CPU-s each against 305 to 310 s, so the machine's speed moved by about 28 % between the two runs, and the CPU time of `make test` is 112 to 134 minutes for this tree. Stage_core's own row on Magic's netlist adds about 220 CPU-s and, since it runs alone before the converter's configuration, about 3.5 minutes of wall time. The wall time stays within the 30 minutes that the project aims at. The CPU time is not reliably within its 120 minutes, and stands in the pending list. The sixteen converter runs are two thirds of it. The benches added with the corner items cost, each at one corner on one thread before the core was drawn: adc_overrange about 100 CPU-s, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
+In the run at 112 CPU-minutes the sign-off configuration of the converter spent 6,424 CPU-s in its simulations: adc_ripple 2,441 s (8 runs), adc_sine 1,240 s, comparator_levels 1,093 s (120 runs), adc_overrange 585 s, stage_levels 445 s, residue_settle 352 s and the rest under 130 s each (run times read from each run's files). In the last run the same converter decks, unchanged, took 394 to 397 CPU-s each against 305 to 310 s, so the machine's speed moved by about 28 % between the two runs, and the CPU time of `make test` is 112 to 134 minutes for this tree. Stage_core's own row on Magic's netlist adds about 220 CPU-s and, since it runs alone before the converter's configuration, about 3.5 minutes of wall time. The wall time stays within the 30 minutes that the project aims at. The CPU time is not reliably within its 120 minutes, and stands in the pending list. The sixteen converter runs are two thirds of it. The last row adds the model bench at four corners (about 470 CPU-s each, see the model of the converter), the logic's flow (about 130 CPU-s on two threads) and the correction bench (under 1 CPU-s), and still took less CPU time than the run before it, so the machine was faster that day. The benches added with the corner items cost, each at one corner on one thread before the core was drawn: adc_overrange about 100 CPU-s, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
 
 Common mode at the record start
 -------------------------------
@@ -419,7 +422,7 @@ The model bench at each corner, single runs of `signoff sim signoff/strapipe8.to
      - 1.278, 0.04, -0.48
      - 0.395, 48.01
 
-The INL and the 4096-sample SNDR include the model's thermal noise, and the agreement runs exclude it. The long sine misses the 48 dB of its stretch row at both slow corners, where the compression of the sampling network is largest. A model bench run costs about 470 CPU-s: 122 to 138 s for the chain transfer deck, about 10 s each for the flash and comparator levels, 2 s for each amplifier loop, 280 to 300 s for the converter run and 8 s for the model's 40 runs (wall times of one run each at tt, ss_hot and ff_hot, four runs sharing the machine).
+The INL and the 4096-sample SNDR include the model's thermal noise, and the agreement runs exclude it. The long sine misses the 48 dB of its stretch row at both slow corners, where the compression of the sampling network is largest. A model bench run costs about 470 CPU-s: 122 to 138 s for the chain transfer deck, about 10 s each for the flash and comparator levels, 2 s for each amplifier loop, 280 to 300 s for the converter run and 8 s for the model's 37 runs (wall times of one run each at tt, ss_hot and ff_hot, four runs sharing the machine).
 
 Planted circuit fault with the model
 ------------------------------------

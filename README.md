@@ -17,8 +17,8 @@ Figures from `signoff run signoff/strapipe8.toml` in CI (`bash .ci/run` on a cle
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
-| SNDR at tt, 64 samples of a 23-cycle sine at -1 dBFS | at least 46 dB | 48.79 dB | tt | core extracted |
-| SNDR at every corner | at least 43 dB | 46.46 to 48.94 dB | ss_cold | core extracted |
+| SNDR at tt, 64 samples of a 23-cycle sine at -1 dBFS | at least 46 dB | 48.45 dB | tt | core extracted |
+| SNDR at every corner | at least 43 dB | 47.21 to 49.47 dB | ss_cold | core extracted |
 | power at tt, both supplies | at most 10 mW | 5.92 mW | tt | core extracted |
 | stage-1 OTA DC gain | at least 60 dB | 67.78 to 72.42 dB | ff_hot | extracted |
 | stage-1 OTA phase margin at beta 0.5 | at least 60 deg | 74.6 to 76.0 deg | ss_cold | extracted |
@@ -28,12 +28,19 @@ Figures from `signoff run signoff/strapipe8.toml` in CI (`bash .ci/run` on a cle
 | stage-1 residue error 40 ns into the amplify phase | at most 2 mV | 0.01 to 1.86 mV | ss_cold | core extracted |
 | upper comparator level less +Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -13.9 to +13.6 mV | ff_hot | extracted |
 | lower comparator level less -Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -15.4 to +16.8 mV | ss_hot | extracted |
-| supply ripple spur, 2 mismatch samples a corner | at most -50 dBFS | -65.3 to -58.9 dBFS | tt | core extracted |
+| supply ripple spur, 2 mismatch samples a corner | at most -50 dBFS | -65.5 to -61.2 dBFS | ff_hot | core extracted |
 | OTA output common mode 2 us after a 1 us supply ramp | at most 20 mV | 9.0 to 14.3 mV | ss_hot | core extracted |
-| model agreement, model INL, long model SNDR | | not measured, the model is not built | | |
-| correction logic bench, reset test, slack and route violations | | not measured, not built | | |
+| model SNDR less transistor SNDR, same record, noise off | at most 1.5 dB | 0.00 to 0.95 dB | ss_hot | model against core extracted |
+| model INL from a ramp histogram, noise on (stretch) | at most 0.5 LSB | 0.34 to 0.46 LSB | ss_hot | model |
+| model SNDR, 4096-sample sine of 1759 cycles, noise on (stretch) | at least 48 dB | 47.17 to 48.21 dB, unmet at ss_cold and ss_hot | ss_cold | model |
+| correction bench around the model, mismatched codes | 0 | 0 | | RTL |
+| reset test in Icarus, unknown output bits | 0 | 0 | | RTL |
+| correction logic setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 37.65 ns and 0.109 ns | slow, fast | routed |
+| correction logic detailed-route violations | 0 | 0 | | routed |
 
-adc_sine also prints the stage-1 sampling instant, measured in its own run where the early phase of stage 1 falls, and the SNDR of an ideal quantizer there. The instant is 0.49, 0.66, 0.63 and 0.37 ns after the CLK edge at tt, ss_cold, ss_hot and ff_hot, the ideal figure 48.29, 49.43, 49.90 and 48.54 dB, and the loss against it -0.50, 2.97, 0.96 and 0.08 dB. The instant carries about 0.1 ns of numerical spread (design notes, cost of the extracted cells). The first four recorded codes repeat 64 samples later at every corner. 15 raw digits toggle at tt and ss_cold and 14 at ss_hot and ff_hot, where one of the flash's two outer digits stays constant.
+adc_sine also prints the stage-1 sampling instant, measured in its own run where the early phase of stage 1 falls: 0.49, 0.66, 0.63 and 0.37 ns after the CLK edge at tt, ss_cold, ss_hot and ff_hot, with about 0.1 ns of numerical spread (design notes, cost of the extracted cells). A moving input is sampled earlier than that, by 1.56, 2.12, 2.63 and 1.28 ns (the model bench's input_lag_ns), because the sampled charge reaches VCMI through the summing-node switches. The sine's phase is set so that an ideal quantizer at the effective tt instant gives 48.23 dB, below the median of all phases (design notes, sampling instant of a moving input). The first four recorded codes repeat 64 samples later at every corner.
+
+The model bench also prints the model's SNDR for 20 ps of sampling instant (-0.09 to +0.51 dB) and for 0.1 LSB of level (-0.82 to +0.23 dB), and its worst SNDR over start phases of the record (46.07 to 47.23 dB). The transistor figure carries up to 0.87 dB of numerical spread (design notes, convergence study). The correction logic routes to 119 cells in a core of 3363 um2 and draws 0.064 mW at 10 MHz on the typical Liberty with every digit input switching once a cycle. The full table, with Min, Typ and Max over the corners, and the datasheet's plots are in [doc/datasheet.rst](doc/datasheet.rst).
 
 The project's own rows, at every corner:
 
@@ -50,7 +57,7 @@ The project's own rows, at every corner:
 | stage-1 sampling time constant at 0.9 V | at most 0.5 ns | 0.08 to 0.499 ns | ss_cold |
 | level shift for 0.5 fF on one latch node (printed only) | none | 6.2 to 7.2 mV | |
 
-The drawn cells' own configurations end SIGNOFF PASS: comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 1.86 mV at ss_cold from Magic's own netlist, the bench that the converter's configuration runs at every corner on the merged one). The CI runs took 17 to 22 minutes on 8 cores and 112 to 134 CPU-minutes, within the 30 minutes and not reliably within the 120 CPU-minutes that the project aims at (design notes, time of the test run, and signoff/pending).
+Every configuration ends SIGNOFF PASS: strapipe8 (33 of 33 rows and the three planted faults), comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 1.86 mV at ss_cold from Magic's own netlist, the bench that the converter's configuration runs at every corner on the merged one). The last CI run took 21 min 59 s on 8 cores and 126 CPU-minutes, within the 30 minutes and above the 120 CPU-minutes that the project aims at (design notes, time of the test run, and signoff/pending).
 
 The comparator figures rest on the kit's threshold mismatch alone, because its Monte Carlo models leave out current-factor and oxide mismatch.
 
