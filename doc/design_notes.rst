@@ -428,3 +428,8 @@ Planted circuit fault with the model
 ------------------------------------
 
 tests/faults/ota_small_miller.patch draws the Miller capacitors of ota_small at 50 fF. small_ota_phase_margin falls to 25.6 degrees at tt, which the fault's row catches. In the model bench at tt (`signoff sim signoff/strapipe8.toml model --corner tt --samples 0` on a patched copy) the chain transfer of stages 3 to 6 comes out with a gain of 2.068, a cubic term of -0.46 /V2 and DAC levels of 0.518 V, against 1.998, 0.002 /V2 and 0.4996 V. The model's INL rises from 0.336 to 1.893 LSB, its DNL from 0.27 to 1.13 LSB and its 4096-sample SNDR falls from 48.21 to 47.65 dB. The transistor record of 64 samples gives the same 64 codes with and without the fault, so only the model's long runs show what the slip does to the converter.
+
+Loop gain of the stage-1 amplifier at low frequency
+---------------------------------------------------
+
+The loop gain that ota_main_loop computes by double injection stays near 47.8 dB below about 10 kHz at tt (the datasheet's plot, from the loop gain record that the bench writes), while the open-loop gain reads 70.7 dB, so the loop gain at a feedback factor of 0.5 should be near 64.7 dB. The cause was not looked for. The phase margin row is read at the unity-gain frequency, 40 to 54 MHz over the corners, and the gain row from the open-loop transfer, so neither rests on the low-frequency part.

@@ -127,5 +127,6 @@ make sim CORNER=tt TEMP=27 VDD=1.8
 | make pex | makes the merged netlists and runs the whole converter with them at tt, printing its SNDR |
 | make model CORNER=tt TEMP=27 VDD=1.8 | runs the model bench at that corner: the block benches that give the model its parameters, the whole converter on the adc_sine record, and the model beside it |
 | make correct | runs the self-checking correction bench around the model and the reset test of the correction logic in Icarus |
+| bash flow/correction_flow.sh | takes the correction logic through the kit's OpenROAD flow on sky130hd (slow and fast Liberty, 5 % derate) and prints its slack, route violations, power, cell count and core area |
 | make datasheet | writes the datasheet's performance table and plots (doc/datasheet_table.rst, doc/plots) from the sign-off run in build/signoff |
 
