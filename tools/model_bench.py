@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
