@@ -28,7 +28,7 @@ SIGNOFF_CORNER_tt := tt
 SIGNOFF_CORNER_ss := ss_cold
 SIGNOFF_CORNER_ff := ff_hot
 
-.PHONY: all cosim test test-logic test-python signoff sim model correct datasheet layout drc lvs reduced pex
+.PHONY: all cosim test test-logic test-python signoff sim model model-run correct datasheet layout drc lvs reduced pex
 
 all: cosim
 
@@ -88,6 +88,13 @@ run_logic_bench = iverilog -g2012 -s $(1) -o $(CORRECT_DIR)/$(1).vvp $(2) && \
 	  cat $(CORRECT_DIR)/$(1).log; test $$status -eq 0; } && \
 	grep -q '^$(4) = [0-9][0-9]*$$' $(CORRECT_DIR)/$(1).log || \
 	{ echo "correct: $(1) failed or printed no $(4)"; exit 1; }
+
+# the model's runner, which the model bench builds into its own folder
+MODEL_RUN_DIR ?= build/model
+
+model-run:
+	@mkdir -p $(MODEL_RUN_DIR)
+	iverilog -g2012 -s model_run -o $(MODEL_RUN_DIR)/model_run.vvp $(MODEL_SOURCES) model/model_run.sv
 
 # the correction bench around the model, then the reset test of the logic alone
 correct:

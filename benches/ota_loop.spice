@@ -251,6 +251,5 @@ let cm_pm_deg = 180 + cm_phase_at_ugf
 echo "cm_pm_deg = $&cm_pm_deg"
 let cm_ugf_mhz = cm_ugf / 1e6
 echo "cm_ugf_mhz = $&cm_ugf_mhz"
-
 .endc
 .end

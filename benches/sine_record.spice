@@ -8,8 +8,9 @@
 
 * the sine's phase (degrees) is set at the effective stage-1 sampling instant at tt. the early phase
 * falls 0.49 ns after the CLK edge, and a moving input is sampled 1.55 ns before that (the model
-* bench's input_lag_ns, design notes). tools/adc_metrics.py flat_phase() picks 2.0 degrees there, where the ideal quantizer gives
-* 48.24 dB, below the 48.90 dB median, and moves by 0.31 dB within +-0.1 ns
+* bench's input_lag_ns, design notes). tools/adc_metrics.py flat_phase() picks 2.0 degrees there,
+* where the ideal quantizer gives 48.24 dB, below the 48.90 dB median, and moves by 0.31 dB within
+* +-0.1 ns
 .param tt_instant={first_edge + 0.49n - 1.55n}
 .param instant_phase=1.996875
 .param phase={instant_phase - 360*fin*tt_instant}

@@ -433,3 +433,8 @@ Loop gain of the stage-1 amplifier at low frequency
 ---------------------------------------------------
 
 The loop gain that ota_main_loop computes by double injection stays near 47.8 dB below about 10 kHz at tt (the datasheet's plot, from the loop gain record that the bench writes), while the open-loop gain reads 70.7 dB, so the loop gain at a feedback factor of 0.5 should be near 64.7 dB. The cause was not looked for. The phase margin row is read at the unity-gain frequency, 40 to 54 MHz over the corners, and the gain row from the open-loop transfer, so neither rests on the low-frequency part.
+
+Waveforms of the chain transfer deck at ss_cold
+-----------------------------------------------
+
+The deck was rerun by hand at ss_cold with its input, the outputs of stages 1, 2 and 6, the stage-1 early phase, P1, P2, CLK and VCM written out. Every output stays between 0.53 and 1.40 V. The stage-1 output common mode starts 16 mV above VCM and is 7 mV below it at the first stepped level (cycle 6), settling at 10 mV below from cycle 10. It is still moving by 3 mV over the stepped levels, which the differential transfer does not see. The VCM pin moves between 0.896 and 0.927 V through its 50 ohm source. At the first falling edge of the sine the early phase falls 0.62 ns after CLK, P1 0.83 ns after that and P2 rises 2.26 ns later, in the intended order. The input steps from the last level to zero as the sine starts, 5 ns after the last level is sampled, and follows the sine from there.

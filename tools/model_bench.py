@@ -14,10 +14,6 @@ import adc_metrics  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "strapipe8.toml"
-# Icarus resolves the parameter package's import while it parses, so the package comes first
-MODEL_SOURCES = [ROOT / name for name in ("model/model_parameters.sv", "model/pipeline_stage.sv",
-                                          "model/flash_quantizer.sv", "model/strapipe8_model.sv",
-                                          "rtl/correction.sv", "model/model_run.sv")]
 BOLTZMANN = 1.380649e-23
 VREF = 0.5
 LSB = 2 * VREF / 256
@@ -275,8 +271,7 @@ class Model:
         self.folder = folder
         self.binary = folder / "model_run.vvp"
         folder.mkdir(parents=True, exist_ok=True)
-        result = subprocess.run(["iverilog", "-g2012", "-s", "model_run", "-o", str(self.binary)]
-                                + [str(source) for source in MODEL_SOURCES],
+        result = subprocess.run(["make", "-s", "-C", str(ROOT), "model-run", f"MODEL_RUN_DIR={folder}"],
                                 capture_output=True, text=True)
         if result.returncode != 0 or not self.binary.exists():
             raise BenchError(f"model build failed: {(result.stderr or result.stdout).strip()[:300]}")
