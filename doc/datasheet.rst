@@ -74,7 +74,7 @@ Times are counted from t0, the falling CLK edge at which stage 1 samples.
    * - residue amplification starts (p2 rises)
      - after p1 falls, by the non-overlap gap
    * - stage-1 digit valid
-     - 6.0 to 7.5 ns after the comparators fire, for 5 mV of overdrive
+     - 6.0 to 7.5 ns after the comparators fire, for 5 mV of overdrive, on the first decision after reset. A comparator that fires every cycle, as in the converter, decides later.
    * - stage-1 residue within 2 mV
      - 40 ns after p2 rises
    * - CLK rises, stage 2 samples (p2 falls) and the stage-1 digit is taken
