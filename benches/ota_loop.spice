@@ -7,6 +7,7 @@ vvddd vddd_source 0 {vddd}
 rvddd vddd_source vddd 0.5
 rvss vss 0 0.5
 vsupply vdda vdda_ota 0
+vopensupply vdda vdda_open 0
 vbiassupply vdda vdda_bias 0
 
 * references
@@ -71,29 +72,30 @@ cwsampbotn sampbotn vss 10f
 cwsump sump vss 3f
 cwsumn sumn vss 3f
 
-* next stage sampling: two capacitors a side through its input switches, summing node held at vcmi
-xnsp1n nextbotp1 vddd outp vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnsp1p nextbotp1 vss outp vdda sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xnsp2n nextbotp2 vddd outp vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnsp2p nextbotp2 vss outp vdda sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xncp1 nexttopp nextbotp1 sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xncp2 nexttopp nextbotp2 sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xnrp nexttopp vddd vcmi vss sky130_fd_pr__nfet_01v8 w={wreset} l=0.15 ad={0.29*wreset} as={0.29*wreset} pd={2*wreset+0.58} ps={2*wreset+0.58}
-xnsn1n nextbotn1 vddd outn vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnsn1p nextbotn1 vss outn vdda sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xnsn2n nextbotn2 vddd outn vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-xnsn2p nextbotn2 vss outn vdda sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-xncn1 nexttopn nextbotn1 sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xncn2 nexttopn nextbotn2 sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
-xnrn nexttopn vddd vcmi vss sky130_fd_pr__nfet_01v8 w={wreset} l=0.15 ad={0.29*wreset} as={0.29*wreset} pd={2*wreset+0.58} ps={2*wreset+0.58}
-cwnextp1 nextbotp1 vss 10f
-cwnextp2 nextbotp2 vss 10f
-cwnextn1 nextbotn1 vss 10f
-cwnextn2 nextbotn2 vss 10f
+* next stage sampling, its summing nodes reset to vcmi and its comparators in reset, behind each
+* amplifier (the deck instantiates it as xnext and xopennext)
 
-* next stage comparators, in reset
-xupper outp outn refp refn vss upper_above upper_below vddd vss comparator_quarter
-xlower outp outn refn refp vss lower_above lower_below vddd vss comparator_quarter
+* open-loop copy of the amplifier. each output carries, besides the next stage, the feedback
+* network's share at a feedback factor of 0.5, cf (1 - beta) behind the feedback switch, and the
+* inputs are driven through a bias tee whose dc side nulls the output offset
+xshfpn sharebotp vddd openoutp vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xshfpp sharebotp vss openoutp vdda sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xsharep vss sharebotp sky130_fd_pr__cap_mim_m3_1 w={cshare} l={cshare}
+xshfnn sharebotn vddd openoutn vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+xshfnp sharebotn vss openoutn vdda sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xsharen vss sharebotn sky130_fd_pr__cap_mim_m3_1 w={cshare} l={cshare}
+cwsharebotp sharebotp vss 10f
+cwsharebotn sharebotn vss 10f
+vdrivep drivep 0 dc 0 ac 0
+vdriven driven 0 dc 0 ac 0
+cteep drivep openp 1
+cteen driven openn 1
+bopenservop openservop 0 v = v(vcmi) - 0.5 * (v(openoutp) - v(openoutn))
+bopenservon openservon 0 v = v(vcmi) + 0.5 * (v(openoutp) - v(openoutn))
+lopenservop openservop openp 1e12
+lopenservon openservon openn 1e12
+bopenservocm openservocm 0 v = max(0.3, min(1.5, 0.5 * (v(openoutp) + v(openoutn)) - v(vcm) + v(vbn)))
+lopenservocm openservocm xopen.cmfb 1e12
 
 * operating point servos, bench only. the summing nodes and the cmfb node have no dc path while
 * the stage amplifies, so each gets its level through an inductor that is open at 10 hz and above.
@@ -129,6 +131,7 @@ cgroundn outn 0 1e-18
 
 * starting guess away from the servo's latched solutions
 .nodeset v(outp)=0.9 v(outn)=0.9 v(xdut.cmfb)=0.85 v(xdut.xp)=0.6 v(xdut.xn)=0.6 v(vbn)=0.8 v(vbp)=0.6
++ v(openoutp)=0.9 v(openoutn)=0.9 v(xopen.cmfb)=0.85 v(xopen.xp)=0.6 v(xopen.xn)=0.6
 
 .control
 set num_threads=1
@@ -192,7 +195,32 @@ end
 alterparam target = 0
 reset
 
-* voltage injection
+* loop gain at a feedback factor of 0.5, t = 0.5 a(s), from the open-loop copy
+alter @vbreakp[acmag] = 0
+alter @vbreakn[acmag] = 0
+alter @vdrivep[acmag] = 0.5
+alter @vdriven[acmag] = 0.5
+alter @vdriven[acphase] = 180
+ac dec 20 10 10g
+let loop = 0.5 * (v(openoutp) - v(openoutn)) / (v(openp) - v(openn))
+let loop_mag = mag(loop)
+let loop_phase = 180 / pi * cph(loop)
+meas ac ugf when loop_mag = 1 fall = 1
+meas ac phase_at_ugf find loop_phase at = ugf
+let pm_deg = 180 + phase_at_ugf
+echo "pm_deg = $&pm_deg"
+let ugf_mhz = ugf / 1e6
+echo "ugf_mhz = $&ugf_mhz"
+
+* loop gain record for the datasheet
+let loop_db = db(loop)
+wrdata ota_loop_gain.txt loop_db loop_phase
+alter @vdrivep[acmag] = 0
+alter @vdriven[acmag] = 0
+alter @vbreakp[acmag] = 0.5
+alter @vbreakn[acmag] = 0.5
+
+* the stage's own loop through its capacitors, voltage injection
 ac dec 20 10 10g
 set voltage_plot = $curplot
 let gain_quiescent = mag((v(outp) - v(outn)) / (v(sump) - v(sumn)))[0]
@@ -202,6 +230,9 @@ echo "gain_db = $&gain_db"
 let gain_min_db = db(gain_worst)
 echo "gain_min_db = $&gain_min_db"
 let tv = -(v(outp) - v(outn)) / (v(feedp) - v(feedn))
+
+* the stage network's feedback factor, the amplifier's own input included
+let beta = mag((v(sumn) - v(sump)) / (v(feedp) - v(feedn)))
 
 * current injection
 alter @vbreakp[acmag] = 0
@@ -214,22 +245,23 @@ let ti = -iy / (iy + 1)
 
 * Middlebrook: 1/(1 + t) = 1/(1 + tv) + 1/(1 + ti)
 let tv = {$voltage_plot}.tv
-let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_mag = mag(loop)
-let loop_phase = 180 / pi * cph(loop)
-meas ac ugf when loop_mag = 1 fall = 1
-meas ac phase_at_ugf find loop_phase at = ugf
-meas ac f_ten when loop_mag = 10 fall = 1
-let pm_deg = 180 + phase_at_ugf
-echo "pm_deg = $&pm_deg"
-let ugf_mhz = ugf / 1e6
-echo "ugf_mhz = $&ugf_mhz"
+let beta = {$voltage_plot}.beta
+let stage_loop = (tv * ti - 1) / (tv + ti + 2)
+let stage_mag = mag(stage_loop)
+let stage_phase = 180 / pi * cph(stage_loop)
+meas ac stage_ugf when stage_mag = 1 fall = 1
+meas ac stage_phase_at_ugf find stage_phase at = stage_ugf
+meas ac f_ten when stage_mag = 10 fall = 1
+meas ac beta_at_ugf find beta at = stage_ugf
+let stage_pm_deg = 180 + stage_phase_at_ugf
+echo "stage_pm_deg = $&stage_pm_deg"
+let stage_ugf_mhz = stage_ugf / 1e6
+echo "stage_ugf_mhz = $&stage_ugf_mhz"
 let beta_gbw_mhz = f_ten * 10 / 1e6
 echo "beta_gbw_mhz = $&beta_gbw_mhz"
-
-* loop gain record for the datasheet
-let loop_db = db(loop)
-wrdata ota_loop_gain.txt loop_db loop_phase
+let beta_crossover = beta_at_ugf
+echo "beta_crossover = $&beta_crossover"
+meas ac beta_1khz find beta at = 1k
 
 * common-mode loop, broken at the cmfb node. the node is forced, then forced again with both
 * outputs grounded in ac. it is driven only through capacitors, so the second run gives its own
