@@ -33,4 +33,11 @@ bopennextcm opennextcm 0 v = max(0.3, min(1.5, 0.5 * (v(opennextoutp) + v(openne
 lopennextcm opennextcm xopennext.xcore.xota_cmfb 1e12
 lopennextcmschematic opennextcm xopennext.xcore.xota.cmfb 1e12
 
+* starting guess for the next stages under both names; a nodeset on the absent one is ignored
+.nodeset v(nextoutp)=0.9 v(nextoutn)=0.9 v(opennextoutp)=0.9 v(opennextoutn)=0.9
+.nodeset v(xnext.xcore.xota_cmfb)=0.85 v(xnext.xcore.xota_xp)=0.6 v(xnext.xcore.xota_xn)=0.6
+.nodeset v(xopennext.xcore.xota_cmfb)=0.85 v(xopennext.xcore.xota_xp)=0.6 v(xopennext.xcore.xota_xn)=0.6
+.nodeset v(xnext.xcore.xota.cmfb)=0.85 v(xnext.xcore.xota.xp)=0.6 v(xnext.xcore.xota.xn)=0.6
+.nodeset v(xopennext.xcore.xota.cmfb)=0.85 v(xopennext.xcore.xota.xp)=0.6 v(xopennext.xcore.xota.xn)=0.6
+
 .include $ROOT/benches/ota_loop.spice

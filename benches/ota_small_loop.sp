@@ -28,4 +28,9 @@ lnextcm nextcm xnext.xota.cmfb 1e12
 bopennextcm opennextcm 0 v = max(0.3, min(1.5, 0.5 * (v(opennextoutp) + v(opennextoutn)) - v(vcm) + v(vbn)))
 lopennextcm opennextcm xopennext.xota.cmfb 1e12
 
+* starting guess for the next stages
+.nodeset v(nextoutp)=0.9 v(nextoutn)=0.9 v(opennextoutp)=0.9 v(opennextoutn)=0.9
+.nodeset v(xnext.xota.cmfb)=0.85 v(xnext.xota.xp)=0.6 v(xnext.xota.xn)=0.6
+.nodeset v(xopennext.xota.cmfb)=0.85 v(xopennext.xota.xp)=0.6 v(xopennext.xota.xn)=0.6
+
 .include $ROOT/benches/ota_loop.spice

@@ -26,8 +26,8 @@ xsourcep OUTP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 m=50 ad=0.725 as=0.7
 xsourcen OUTN VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=2 m=50 ad=0.725 as=0.725 pd=5.29 ps=5.29
 
 * miller compensation
-xzerop xp millerp VSS sky130_fd_pr__res_high_po_2p85 l=3.12  $ nulling resistor, about 520 ohm, at 2.85 um because the kit draws this poly at fixed widths and 1.41 um cannot come down to 520 ohm
-xzeron xn millern VSS sky130_fd_pr__res_high_po_2p85 l=3.12
+xzerop xp millerp VSS sky130_fd_pr__res_high_po_1p41 l=3.12  $ nulling resistor, about 1 kohm, puts the zero near the output pole
+xzeron xn millern VSS sky130_fd_pr__res_high_po_1p41 l=3.12
 xmillerp millerp OUTP sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pf
 xmillern millern OUTN sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

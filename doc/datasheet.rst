@@ -219,7 +219,7 @@ Every plot is drawn by tools/datasheet.py from the same sign-off run as the tabl
 
 .. figure:: plots/ota_loop_gain.png
 
-   Differential loop gain of the stage-1 amplifier from ota_main_loop at tt, with ota_main extracted. The loop is closed at a feedback factor of 0.5 through its MDAC capacitors and loaded by the next stage and its comparators, and the gain is found by double injection at the outputs. Below about 10 kHz the computed loop gain stays near 48 dB, short of the open-loop gain less 6 dB, which was not investigated. The phase margin is read at the unity-gain frequency, 40 to 54 MHz over the corners, far above that region.
+   Loop gain of the stage-1 amplifier at a feedback factor of 0.5 from ota_main_loop at tt, with ota_main extracted. It is T = 0.5 A(s), where A is the differential open-loop gain with each output loaded by the next stage sampling and by the feedback share Cf (1 - beta) of 100 fF behind a feedback switch. The phase margin is read where T crosses 0 dB, at 87 to 122 MHz over the corners. In its own stage the amplifier's input capacitance is part of the feedback divider, so the stage network's feedback factor at crossover is only 0.20 to 0.25 (beta_crossover), and that loop crosses lower.
 
 .. figure:: plots/residue_settling.png
 

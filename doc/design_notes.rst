@@ -303,6 +303,8 @@ The shortest bench of each block was run once at four crossings of the specifica
 
 The clock rows held as well (early lead at least 0.64 ns, early-rise gap at least 0.47 ns, non-overlap 1.34 to 2.15 ns, output short at least 7.27 ns after the next comparators fire). The smallest margins are the input pair's 92 mV at ff_low_hot, where the fast PMOS and the low supply leave the pair's drains least room, and the start-up error of 16.4 mV at ff_passives_high against 20 mV. The residue error at ss_passives_low is the one near-threshold input that the fast and the reference run decided differently. Commands: `signoff sim build/scratch/crossings.toml BENCH --corner C --samples 0` for clockgen_timing, comparator_levels, ota_small_loop and sampling_tau, which simulated the drawn comparator from its extraction, and the same with `--schematic` and scratch copies of the decks that name the schematic nets for ota_main_loop, residue_settle and startup, before the core was drawn.
 
+The pm_deg figures of this table are the margins of each amplifier in its own stage loop, which the loop benches judged at that time. The margins at a feedback factor of 0.5 at two of these crossings are in the note on the phase margin at a feedback factor of 0.5.
+
 Start-up common mode with the extracted core
 --------------------------------------------
 
@@ -422,17 +424,48 @@ The model bench at each corner, single runs of `signoff sim signoff/strapipe8.to
      - 1.278, 0.04, -0.48
      - 0.395, 48.01
 
-The INL and the 4096-sample SNDR include the model's thermal noise, and the agreement runs exclude it. The long sine misses the 48 dB of its stretch row at both slow corners, where the compression of the sampling network is largest. A model bench run costs about 470 CPU-s: 122 to 138 s for the chain transfer deck, about 10 s each for the flash and comparator levels, 2 s for each amplifier loop, 280 to 300 s for the converter run and 8 s for the model's 37 runs (wall times of one run each at tt, ss_hot and ff_hot, four runs sharing the machine).
+The INL and the 4096-sample SNDR include the model's thermal noise, and the agreement runs exclude it. The long sine misses the 48 dB of its stretch row at both slow corners, where the compression of the sampling network is largest. A model bench run costs about 470 CPU-s: 122 to 138 s for the chain transfer deck, about 10 s each for the flash and comparator levels, about 17 s for the stage-1 amplifier loop and 12 s for the scaled one (since they carry the real next stage and an open-loop copy of the amplifier), 280 to 300 s for the converter run and 8 s for the model's 37 runs (wall times of one run each at tt, ss_hot and ff_hot, four runs sharing the machine).
 
 Planted circuit fault with the model
 ------------------------------------
 
 tests/faults/ota_small_miller.patch draws the Miller capacitors of ota_small at 50 fF. small_ota_phase_margin falls to 25.6 degrees at tt, which the fault's row catches. In the model bench at tt (`signoff sim signoff/strapipe8.toml model --corner tt --samples 0` on a patched copy) the chain transfer of stages 3 to 6 comes out with a gain of 2.068, a cubic term of -0.46 /V2 and DAC levels of 0.518 V, against 1.998, 0.002 /V2 and 0.4996 V. The model's INL rises from 0.336 to 1.893 LSB, its DNL from 0.27 to 1.13 LSB and its 4096-sample SNDR falls from 48.21 to 47.65 dB. The transistor record of 64 samples gives the same 64 codes with and without the fault, so only the model's long runs show what the slip does to the converter.
 
+Phase margin at a feedback factor of 0.5
+----------------------------------------
+
+ota_main_loop first read its phase margin from the stage's own loop, closed through Cs = Cf = 200 fF with the amplifier's 100 by 1 um input pair on the summing node. The pair's gate capacitance sits in the feedback divider, so that loop's feedback factor at crossover is 0.20 to 0.25 (beta_crossover), and the 74.6 to 76.0 degrees it gave were the margin of the real stage, not the margin at the specification's feedback factor of 0.5. The bench now takes pm_deg from T = 0.5 A(s), where A is the differential open-loop gain of a second copy of the amplifier whose outputs each carry the next stage (stage_main sampling, its summing nodes reset to VCMI and its comparators in reset) and the feedback share Cf (1 - beta) = 100 fF behind a feedback switch, with the 10 fF bottom-plate estimate. ota_small_loop does the same with stage_small and 50 fF. Measured this way, the first cut of ota_main gave 63.71, 71.47, 67.37 and 59.18 degrees at tt, ss_cold, ss_hot and ff_hot with the core extracted (`signoff sim signoff/strapipe8.toml ota_main_loop --samples 0`), which misses the row at ff_hot. The scaled amplifier gave 66.8 degrees or more.
+
+The nulling resistor was too small. At 499 ohm (tt, 27 C) against 1/gm2 of 310 ohm at tt and 340 ohm at ff_hot (the second-stage driver's gm of 3.2 and 2.9 mS, from the operating point of the schematic in the same deck), it removed the right-half-plane zero of the Miller capacitor but left the left-half-plane zero above 1 GHz. A hand estimate from these figures, the 0.8 pF Miller capacitor, about 0.5 pF of driver gate and about 0.8 pF of load, puts the output pole near 220 MHz, little more than twice the 93 MHz crossover at ff_hot, and a resistor of about 1 kohm brings the zero down near it. The length of the 2.85 um resistor was first swept in scratch copies of the merged extraction at every corner, with the same deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nulling resistor (tt, 27 C)
+     - pm_deg at tt, ss_cold, ss_hot, ff_hot
+     - stage_pm_deg at tt, ff_hot
+   * - 2.85 um, l = 3.12 um, 499 ohm (first cut)
+     - 63.7, 71.5, 67.4, 59.2
+     - 75.0, 74.8
+   * - 2.85 um, l = 5 um, 713 ohm
+     - 68.6, 78.0, 72.8, 62.9
+     - 77.7, 76.6
+   * - 2.85 um, l = 7 um, 941 ohm
+     - 73.4, 84.2, 78.1, 66.6
+     - 80.5, 78.6
+   * - 2.85 um, l = 9 um, 1168 ohm
+     - 77.6, 88.8, 82.9, 70.1
+     - 83.2, 80.5
+   * - 1.41 um, l = 3.12 um, 996 ohm (drawn)
+     - 74.5, 85.5, 79.2, 67.5
+     - 81.2, 79.1
+
+A longer resistor does not fit between the Miller capacitor and the driver, so the drawn resistor keeps its 3.12 um length at the kit's 1.41 um width. Drawn and extracted, it gives the last row of the table. At the crossings where fast devices and low passives leave the least margin, pm_deg is 67.96 degrees at ff, 1.71 V and 85 C and 70.26 degrees at ff, 1.89 V and -40 C (`signoff sim signoff/strapipe8.toml ota_main_loop --corner ff_hot --samples 0` with `--at vdd=1.71 --at vddd=1.71`, and with `--at temp=-40`). The DC gain does not move. The CMFB margin at ff_hot rises from 67.2 to 71.1 degrees, and the integrated output noise of the stage loop rises by 3 % at tt and 8 % at ss_cold, the resistor's own noise. In a scratch copy of residue_settle with the resistor changed in the merged extraction, the residue error at ss_cold moved from 1.856 to 1.866 mV, and it is still set by the first recorded cycle. The error falls from cycle to cycle, to 0.05 mV in the twelfth, in both runs. The figures of the sign-off run are in the README.
+
 Loop gain of the stage-1 amplifier at low frequency
 ---------------------------------------------------
 
-The loop gain that ota_main_loop computes by double injection stays near 47.8 dB below about 10 kHz at tt (the datasheet's plot, from the loop gain record that the bench writes), while the open-loop gain reads 70.7 dB, so the loop gain at a feedback factor of 0.5 should be near 64.7 dB. The cause was not looked for. The phase margin row is read at the unity-gain frequency, 40 to 54 MHz over the corners, and the gain row from the open-loop transfer, so neither rests on the low-frequency part.
+In its own stage loop the amplifier has about 48 dB of loop gain below 10 kHz at tt, against an open-loop gain of 70.7 dB. The stage network's feedback factor is 0.08 at 1 kHz (beta_1khz), against 0.20 to 0.25 at crossover, because the first stage's gain multiplies the input pair's gate-drain capacitance at low frequency. No row reads this region, and the datasheet's plot is now the loop at a feedback factor of 0.5.
 
 Waveforms of the chain transfer deck at ss_cold
 -----------------------------------------------

@@ -152,7 +152,7 @@ place pfet_01v8_lvt 0 $yshort 90 w 8 l 0.35 nf 1 m 1 guard 1 viagl 70 viagr 70 v
 
 # nulling resistors
 foreach side {-1 1} {
-    place res_high_po_2p85 [expr {$side * 24}] $yres 0 l 3.12 guard 1 viagl 70 viagr 70 viagt 70 viagb 70
+    place res_high_po_1p41 [expr {$side * 24}] $yres 0 l 3.12 guard 1 viagl 70 viagr 70 viagt 70 viagb 70
 }
 
 # capacitors, bottom plate contacts facing out except on the miller pair
@@ -457,7 +457,8 @@ foreach side {-1 1} {
 # nulling resistors to the driver gates
 foreach side {-1 1} name {drivep driven} {
     set x [expr {$side * 25.0}]
-    via $x [expr {$yres + 2.5}] via1
+    via [expr {$side * 24}] [expr {$yres + 2.5}] via1
+    hwire m2 [expr {$yres + 2.5}] [expr {$side * 24}] $x 0.3
     via $x [pad_y $name 0 -1] via1
     vwire m2 $x [expr {$yres + 2.5}] [pad_y $name 0 -1] 0.3
     rect m1 [expr {$side * 25.39}] [expr {$yres + 4.09}] [expr {$side * 25.18}] [expr {[bottom $name] + 0.115}]
