@@ -193,8 +193,11 @@ Time of the test run
    * - the same, with the model bench, the correction bench, the logic's flow and the fault of the scaled amplifier added
      - 21 min 59 s
      - 7,577 s (126 min)
+   * - the same, with the loop benches carrying the real next stage and an open-loop copy of the amplifier
+     - 35 min 55 s
+     - 11,979 s (200 min)
 
-In the run at 112 CPU-minutes the sign-off configuration of the converter spent 6,424 CPU-s in its simulations: adc_ripple 2,441 s (8 runs), adc_sine 1,240 s, comparator_levels 1,093 s (120 runs), adc_overrange 585 s, stage_levels 445 s, residue_settle 352 s and the rest under 130 s each (run times read from each run's files). In the last run the same converter decks, unchanged, took 394 to 397 CPU-s each against 305 to 310 s, so the machine's speed moved by about 28 % between the two runs, and the CPU time of `make test` is 112 to 134 minutes for this tree. Stage_core's own row on Magic's netlist adds about 220 CPU-s and, since it runs alone before the converter's configuration, about 3.5 minutes of wall time. The wall time stays within the 30 minutes that the project aims at. The CPU time is not reliably within its 120 minutes, and stands in the pending list. The sixteen converter runs are two thirds of it. The last row adds the model bench at four corners (about 470 CPU-s each, see the model of the converter), the logic's flow (about 130 CPU-s on two threads) and the correction bench (under 1 CPU-s), and still took less CPU time than the run before it, so the machine was faster that day. The benches added with the corner items cost, each at one corner on one thread before the core was drawn: adc_overrange about 100 CPU-s, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s.
+In the run at 112 CPU-minutes the sign-off configuration of the converter spent 6,424 CPU-s in its simulations: adc_ripple 2,441 s (8 runs), adc_sine 1,240 s, comparator_levels 1,093 s (120 runs), adc_overrange 585 s, stage_levels 445 s, residue_settle 352 s and the rest under 130 s each (run times read from each run's files). In the last run the same converter decks, unchanged, took 394 to 397 CPU-s each against 305 to 310 s, so the machine's speed moved by about 28 % between the two runs, and the CPU time of `make test` is 112 to 134 minutes for this tree. Stage_core's own row on Magic's netlist adds about 220 CPU-s and, since it runs alone before the converter's configuration, about 3.5 minutes of wall time. The wall time stays within the 30 minutes that the project aims at. The CPU time is not reliably within its 120 minutes, and stands in the pending list. The sixteen converter runs are two thirds of it. The last row adds the model bench at four corners (about 470 CPU-s each, see the model of the converter), the logic's flow (about 130 CPU-s on two threads) and the correction bench (under 1 CPU-s), and still took less CPU time than the run before it, so the machine was faster that day. The benches added with the corner items cost, each at one corner on one thread before the core was drawn: adc_overrange about 100 CPU-s, stage_levels 80 CPU-s, comparator_imbalance 4 CPU-s and sampling_tau 3 CPU-s. In the last row the converter decks did the same work as before the nulling resistor changed. adc_sine at tt took 19,376 time points and 90,565 Newton iterations, against 19,316 and 90,486 for the tree before the change, in two runs side by side that took 482 and 417 CPU-s, which is the spread between runs of equal work on this machine. Its converter runs took 400 to 460 s each (time from each run's deck to its log), against 305 to 397 s in the runs before. The two loop benches took 97 s at the four corners in the converter's configuration and 101 s for the gain row of ota_main at three corners on Magic's netlist, and run again inside the model bench and for the fault of the scaled amplifier, about 5 CPU-minutes more than before in all.
 
 Common mode at the record start
 -------------------------------
@@ -424,12 +427,12 @@ The model bench at each corner, single runs of `signoff sim signoff/strapipe8.to
      - 1.278, 0.04, -0.48
      - 0.395, 48.01
 
-The INL and the 4096-sample SNDR include the model's thermal noise, and the agreement runs exclude it. The long sine misses the 48 dB of its stretch row at both slow corners, where the compression of the sampling network is largest. A model bench run costs about 470 CPU-s: 122 to 138 s for the chain transfer deck, about 10 s each for the flash and comparator levels, about 17 s for the stage-1 amplifier loop and 12 s for the scaled one (since they carry the real next stage and an open-loop copy of the amplifier), 280 to 300 s for the converter run and 8 s for the model's 37 runs (wall times of one run each at tt, ss_hot and ff_hot, four runs sharing the machine).
+The INL and the 4096-sample SNDR include the model's thermal noise, and the agreement runs exclude it. The long sine misses the 48 dB of its stretch row at both slow corners, where the compression of the sampling network is largest. A model bench run costs about 470 CPU-s: 122 to 138 s for the chain transfer deck, about 10 s each for the flash and comparator levels, 2 s for each amplifier loop (about 17 and 12 s at tt since the loops carry the real next stage and an open-loop copy of the amplifier), 280 to 300 s for the converter run and 8 s for the model's 37 runs (wall times of one run each at tt, ss_hot and ff_hot, four runs sharing the machine).
 
 Planted circuit fault with the model
 ------------------------------------
 
-tests/faults/ota_small_miller.patch draws the Miller capacitors of ota_small at 50 fF. small_ota_phase_margin falls to 25.6 degrees at tt, which the fault's row catches. In the model bench at tt (`signoff sim signoff/strapipe8.toml model --corner tt --samples 0` on a patched copy) the chain transfer of stages 3 to 6 comes out with a gain of 2.068, a cubic term of -0.46 /V2 and DAC levels of 0.518 V, against 1.998, 0.002 /V2 and 0.4996 V. The model's INL rises from 0.336 to 1.893 LSB, its DNL from 0.27 to 1.13 LSB and its 4096-sample SNDR falls from 48.21 to 47.65 dB. The transistor record of 64 samples gives the same 64 codes with and without the fault, so only the model's long runs show what the slip does to the converter.
+tests/faults/ota_small_miller.patch draws the Miller capacitors of ota_small at 50 fF. small_ota_phase_margin falls to 12.9 to 24.3 degrees over the corners (15.7 at tt) in the sign-off run, which the fault's row catches. In the model bench at tt (`signoff sim signoff/strapipe8.toml model --corner tt --samples 0` on a patched copy) the chain transfer of stages 3 to 6 comes out with a gain of 2.068, a cubic term of -0.46 /V2 and DAC levels of 0.518 V, against 1.998, 0.002 /V2 and 0.4996 V. The model's INL rises from 0.336 to 1.893 LSB, its DNL from 0.27 to 1.13 LSB and its 4096-sample SNDR falls from 48.21 to 47.65 dB. The transistor record of 64 samples gives the same 64 codes with and without the fault, so only the model's long runs show what the slip does to the converter.
 
 Phase margin at a feedback factor of 0.5
 ----------------------------------------
@@ -460,12 +463,12 @@ The nulling resistor was too small. At 499 ohm (tt, 27 C) against 1/gm2 of 310 o
      - 74.5, 85.5, 79.2, 67.5
      - 81.2, 79.1
 
-A longer resistor does not fit between the Miller capacitor and the driver, so the drawn resistor keeps its 3.12 um length at the kit's 1.41 um width. Drawn and extracted, it gives the last row of the table. At the crossings where fast devices and low passives leave the least margin, pm_deg is 67.96 degrees at ff, 1.71 V and 85 C and 70.26 degrees at ff, 1.89 V and -40 C (`signoff sim signoff/strapipe8.toml ota_main_loop --corner ff_hot --samples 0` with `--at vdd=1.71 --at vddd=1.71`, and with `--at temp=-40`). The DC gain does not move. The CMFB margin at ff_hot rises from 67.2 to 71.1 degrees, and the integrated output noise of the stage loop rises by 3 % at tt and 8 % at ss_cold, the resistor's own noise. In a scratch copy of residue_settle with the resistor changed in the merged extraction, the residue error at ss_cold moved from 1.856 to 1.866 mV, and it is still set by the first recorded cycle. The error falls from cycle to cycle, to 0.05 mV in the twelfth, in both runs. The figures of the sign-off run are in the README.
+A longer resistor does not fit between the Miller capacitor and the driver, so the drawn resistor keeps its 3.12 um length at the kit's 1.41 um width. Drawn and extracted, it gives the last row of the table. At the crossings where fast devices and low passives leave the least margin, pm_deg is 67.96 degrees at ff, 1.71 V and 85 C and 70.26 degrees at ff, 1.89 V and -40 C (`signoff sim signoff/strapipe8.toml ota_main_loop --corner ff_hot --samples 0` with `--at vdd=1.71 --at vddd=1.71`, and with `--at temp=-40`). The DC gain does not move. The CMFB margin at ff_hot rises from 67.2 to 71.1 degrees, and the integrated output noise of the stage loop rises by 3 % at tt and 8 % at ss_cold, the resistor's own noise. In a scratch copy of residue_settle with the resistor changed in the merged extraction, the residue error at ss_cold moved from 1.856 to 1.866 mV, and it is still set by the first recorded cycle. The error falls from cycle to cycle, to 0.05 mV in the twelfth, in both runs. The figures of the sign-off run are in the README. In that run one code of the 64 at ff_hot moved by 1 LSB against the tree before the change (sample 36, 88 to 87), which takes the transistor SNDR at ff_hot from 49.47 to 48.69 dB, now equal to the ideal quantizer's figure at the same instant, and the model gap there from 0.46 to 1.24 dB. The model's own SNDR stays at 49.92 dB (`signoff sim signoff/strapipe8.toml model --corner ff_hot --samples 0` on the tree before the change, against the sign-off run).
 
 Loop gain of the stage-1 amplifier at low frequency
 ---------------------------------------------------
 
-In its own stage loop the amplifier has about 48 dB of loop gain below 10 kHz at tt, against an open-loop gain of 70.7 dB. The stage network's feedback factor is 0.08 at 1 kHz (beta_1khz), against 0.20 to 0.25 at crossover, because the first stage's gain multiplies the input pair's gate-drain capacitance at low frequency. No row reads this region, and the datasheet's plot is now the loop at a feedback factor of 0.5.
+In its own stage loop the amplifier has 47.8 dB of loop gain below 10 kHz at tt, against an open-loop gain of 70.7 dB. The stage network's feedback factor at 1 kHz is 0.072 at tt (beta_1khz, 0.071 to 0.087 over the corners in the sign-off run), which accounts for the 22.9 dB between the two, against 0.20 to 0.25 at crossover. At low frequency the first stage's gain multiplies the input pair's gate-drain capacitance, so the pair's capacitance takes a larger share of the divider. No row reads this region, and the datasheet's plot is the loop at a feedback factor of 0.5.
 
 Waveforms of the chain transfer deck at ss_cold
 -----------------------------------------------

@@ -13,25 +13,25 @@ STRAPIPE8 is an 8-bit, 10 MS/s pipeline ADC hard IP for SKY130 at 1.8 V. It conv
 
 ## Results
 
-Figures from `signoff run signoff/strapipe8.toml` in CI (`bash .ci/run` on a clean clone) at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). Stages 1 and 2 run from the extracted stage_core, ota_main_loop from the extracted ota_main, and every comparator_quarter from its extraction, each in its merged form. The bias, clock generator, switch drivers, stages 3 to 6 apart from their comparators and the flash are schematics, which is why signoff labels every row "on the schematic". The worst corner is named, and what is not built or not met is listed in signoff/pending.
+Figures from `signoff run signoff/strapipe8.toml` in CI (`bash .ci/run` on a clean clone) at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_hot (1.89 V, 85 C). Stages 1 and 2 run from the extracted stage_core, ota_main_loop from the extracted ota_main with the extracted stage_core as its next stage, and every comparator_quarter from its extraction, each in its merged form. The bias, clock generator, switch drivers, stages 3 to 6 apart from their comparators and the flash are schematics, which is why signoff labels every row "on the schematic". The worst corner is named, and what is not built or not met is listed in signoff/pending.
 
 | Row | Limit | Figure | Worst corner | Netlist |
 |---|---|---|---|---|
 | SNDR at tt, 64 samples of a 23-cycle sine at -1 dBFS | at least 46 dB | 48.45 dB | tt | core extracted |
-| SNDR at every corner | at least 43 dB | 47.21 to 49.47 dB | ss_cold | core extracted |
+| SNDR at every corner | at least 43 dB | 47.21 to 48.87 dB | ss_cold | core extracted |
 | power at tt, both supplies | at most 10 mW | 5.92 mW | tt | core extracted |
-| stage-1 OTA DC gain | at least 60 dB | 67.78 to 72.42 dB | ff_hot | extracted |
-| stage-1 OTA phase margin at beta 0.5 | at least 60 deg | 74.6 to 76.0 deg | ss_cold | extracted |
-| stage-1 OTA CMFB phase margin | at least 60 deg | 67.2 to 71.4 deg | ff_hot | extracted |
-| scaled OTA phase margin at beta 0.5 | at least 60 deg | 76.5 to 79.3 deg | ff_hot | schematic |
-| scaled OTA CMFB phase margin | at least 60 deg | 71.2 to 78.1 deg | ff_hot | schematic |
-| stage-1 residue error 40 ns into the amplify phase | at most 2 mV | 0.01 to 1.86 mV | ss_cold | core extracted |
+| stage-1 OTA DC gain | at least 60 dB | 67.76 to 72.42 dB | ff_hot | extracted |
+| stage-1 OTA phase margin at beta 0.5 | at least 60 deg | 67.5 to 85.5 deg | ff_hot | extracted |
+| stage-1 OTA CMFB phase margin | at least 60 deg | 71.1 to 78.2 deg | ff_hot | extracted |
+| scaled OTA phase margin at beta 0.5 | at least 60 deg | 66.8 to 83.5 deg | ff_hot | schematic |
+| scaled OTA CMFB phase margin | at least 60 deg | 71.3 to 78.2 deg | ff_hot | schematic |
+| stage-1 residue error 40 ns into the amplify phase | at most 2 mV | 0.02 to 1.87 mV | ss_cold | core extracted |
 | upper comparator level less +Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -13.9 to +13.6 mV | ff_hot | extracted |
 | lower comparator level less -Vref/4, mean and 3 sigma of 30 samples | within 50 mV | -15.4 to +16.8 mV | ss_hot | extracted |
-| supply ripple spur, 2 mismatch samples a corner | at most -50 dBFS | -65.5 to -61.2 dBFS | ff_hot | core extracted |
-| OTA output common mode 2 us after a 1 us supply ramp | at most 20 mV | 9.0 to 14.3 mV | ss_hot | core extracted |
-| model SNDR less transistor SNDR, same record, noise off | at most 1.5 dB | 0.00 to 0.95 dB | ss_hot | model against core extracted |
-| model INL from a ramp histogram, noise on (stretch) | at most 0.5 LSB | 0.34 to 0.46 LSB | ss_hot | model |
+| supply ripple spur, 2 mismatch samples a corner | at most -50 dBFS | -66.3 to -61.2 dBFS | ff_hot | core extracted |
+| OTA output common mode 2 us after a 1 us supply ramp | at most 20 mV | 8.9 to 14.3 mV | ss_hot | core extracted |
+| model SNDR less transistor SNDR, same record, noise off | at most 1.5 dB | 0.00 to 1.24 dB | ff_hot | model against core extracted |
+| model INL from a ramp histogram, noise on (stretch) | at most 0.5 LSB | 0.34 to 0.47 LSB | ss_hot | model |
 | model SNDR, 4096-sample sine of 1759 cycles, noise on (stretch) | at least 48 dB | 47.17 to 48.21 dB, unmet at ss_cold and ss_hot | ss_cold | model |
 | correction bench around the model, mismatched codes | 0 | 0 | | RTL |
 | reset test in Icarus, unknown output bits | 0 | 0 | | RTL |
@@ -52,12 +52,12 @@ The project's own rows, at every corner:
 | output short closing after the next comparators fire | at least 7 ns | 7.27 to 11.12 ns | ff_hot |
 | in-range code after an over-range sample, against its steady code | at most 1 LSB | 0 LSB | every corner |
 | codes at +1.1 and -1.1 of full scale | 255 and 0 | 255 and 0, D[14] toggling | every corner |
-| stage-2 levels with the real stage 1 | within 50 mV | -5.3 to +8.8 mV | ff_hot |
+| stage-2 levels with the real stage 1 | within 50 mV | -3.3 to +8.8 mV | ff_hot |
 | flash levels with the real stage 6 | within 50 mV | -10.2 to +10.2 mV | ss_cold |
 | stage-1 sampling time constant at 0.9 V | at most 0.5 ns | 0.08 to 0.499 ns | ss_cold |
 | level shift for 0.5 fF on one latch node (printed only) | none | 6.2 to 7.2 mV | |
 
-Every configuration ends SIGNOFF PASS: strapipe8 (33 of 33 rows and the three planted faults), comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 1.86 mV at ss_cold from Magic's own netlist, the bench that the converter's configuration runs at every corner on the merged one). The last CI run took 21 min 59 s on 8 cores and 126 CPU-minutes, within the 30 minutes and above the 120 CPU-minutes that the project aims at (design notes, time of the test run, and signoff/pending).
+Every configuration ends SIGNOFF PASS: strapipe8 (33 of 33 rows and the three planted faults), comparator_quarter (upper level of the cell alone -0.31 to +0.31 mV), ota_main (gain 67.8 to 72.4 dB) and stage_core (residue error 1.87 mV at ss_cold from Magic's own netlist, the bench that the converter's configuration runs at every corner on the merged one). The last CI run took 35 min 55 s on 8 cores and 200 CPU-minutes, above both the 30 minutes and the 120 CPU-minutes that the project aims at, on a machine that ran the unchanged converter decks slower than in earlier runs (design notes, time of the test run, and signoff/pending).
 
 The comparator figures rest on the kit's threshold mismatch alone, because its Monte Carlo models leave out current-factor and oxide mismatch.
 
