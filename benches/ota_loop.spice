@@ -72,9 +72,6 @@ cwsampbotn sampbotn vss 10f
 cwsump sump vss 3f
 cwsumn sumn vss 3f
 
-* next stage sampling, its summing nodes reset to vcmi and its comparators in reset, behind each
-* amplifier (the deck instantiates it as xnext and xopennext)
-
 * open-loop copy of the amplifier. each output carries, besides the next stage, the feedback
 * network's share at a feedback factor of 0.5, cf (1 - beta) behind the feedback switch, and the
 * inputs are driven through a bias tee whose dc side nulls the output offset
